@@ -1,0 +1,51 @@
+# ==============================================================================
+# Makefile  Build, test and sign off the Gulrow blocks
+# ==============================================================================
+
+export PDK      = ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+VENV   = .venv
+PYTHON = $(VENV)/bin/python
+
+# The virtual environment is made on first use, so that a fresh machine needs
+# only make and make test. PYTHON=python3 on the command line skips it.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+SETUP = $(VENV)/installed
+endif
+
+.PHONY: all setup netlist test signoff clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+all: $(SETUP)
+	$(PYTHON) -m gulrow.build --out build
+
+netlist: all
+	cp build/netlist/*.spice netlist/
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --editable ".[test]"
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/sense_amp.toml
+
+clean:
+	rm -rf build

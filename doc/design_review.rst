@@ -1,0 +1,161 @@
+================================
+Release 1 Design Review Findings
+================================
+
+1. Findings
+===========
+
+The Release 1 plan of Gulrow Architecture was read against the requirements
+and the locked limits before any design work, as recorded in the Design Review
+of the Release 1 Plan, section 1. DR-10 and DR-11 came from schematic runs of
+the plan's circuit, and DR-12 to DR-15 from a second reading of the changed
+bench definitions. A finding is closed only when the test or run named beside
+it passes in CI, and most of those tests arrive with the benches of the
+following issues.
+
+The findings are listed below with the test or run that shows each one fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 48 12
+
+   * - Finding
+     - Failing case
+     - Test or run that closes it
+     - State
+   * - DR-1
+     - With two non-inverting output stages the delay bench waited for an
+       edge of Q that never came, so delay had no valid figure.
+     - The sense bench on the schematic at tt and ss prints two delays per
+       corner with no failed measure, and tail_shrunk then fails spec:delay.
+     - open
+   * - DR-2
+     - The read mux was still on while the tail turned on, so the mismatch of
+       the mux pair entered the offset.
+     - Sense and offset at tt, ss and ff with SAE edges of 20, 50 and 100 ps
+       move the offset by less than 1 mV, the mux current is under 1 uA before
+       the tail current reaches 1 uA, and the Monte Carlo with the mux at
+       mm_ok 0 and 1 agrees within sampling noise.
+     - open
+   * - DR-3
+     - The energy bench let an uncounted bitline source restore the node that
+       fell, and a source that held its split would fail a good cell.
+     - At ff, bitline_fj is under 1 fJ, energy with 1 ns and 2 ns of
+       precharge agrees within 1 fJ, the load term agrees with
+       20 fF x 1.32 V squared = 34.8 fJ, and a bench self-check with a known
+       capacitor in place of the cell returns its C V squared.
+     - open
+   * - DR-4
+     - Two buffer stages and an in-cell SAE inverter put the energy at ff over
+       the 80 fJ limit.
+     - The sizing-flow energy sweep at ff prints the budget table of Gulrow
+       Architecture, section 3.2, beside the simulated figure.
+     - open
+   * - DR-5
+     - The 0.48 um grid broke Cnt.f, the rows held more gates than fit, and a
+       ring shared across the cell boundary left the 6.72 um frame.
+     - tests/test_sense_amp_layout.py::test_extent (all layers 6.720 um wide
+       and at most 5.95 um tall) and the kit DRC run of
+       ``signoff run signoff/sense_amp.toml`` (no Cnt.f or NW errors), with
+       signoff's area and pitch rows.
+     - open
+   * - DR-6
+     - A supply-step search that failed at both ends gave a shift of 0 mV,
+       which read as met.
+     - The planted fault decision_swapped fails spec:supply_step at every
+       corner, and the bench is run once at ss with the falling step.
+     - open
+   * - DR-7
+     - The planned CI run took 79 to 110 minutes on 2 cores.
+     - ``.ci/run`` timed once under ``taskset -c 0,1``, with the time of each
+       stage that it prints recorded in the datasheet.
+     - open
+   * - DR-8
+     - The own LU.b and SNM checks were each compared against a method with
+       the same blind spot.
+     - pytest cases for the SNM, including curves fed in the other order,
+       which must swap the lobes, and the noise-source simulation at one
+       point.
+     - open
+   * - DR-9
+     - The offset budget left out width and length mismatch and the scatter
+       of a 40-sample sigma.
+     - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
+     - open
+   * - DR-10
+     - Energy counted the whole dissipation of the bench inverters that drive
+       the control pins.
+     - A self-check deck with a known capacitor on a control pin returns its
+       C V squared, and moving the mux reconnection before PRE_N falls raises
+       bitline_fj above 1 fJ.
+     - open
+   * - DR-11
+     - An offset search that drew new mismatch at every trial still returned
+       a plausible sigma.
+     - For one mismatch sample, the decision at nine splits around its offset
+       changes exactly once, and the drawn threshold of one latch NMOS is
+       equal at the first and the last trial.
+     - open
+   * - DR-12
+     - With Q and Q_N exchanged the search still bracketed and found the true
+       crossing.
+     - decision_swapped fails spec:supply_step at every corner, with 999
+       printed.
+     - open
+   * - DR-13
+     - A trial whose latch never fired, or whose nodes both fell, was still
+       counted.
+     - An offset run with SAE held low prints 999.
+     - open
+   * - DR-14
+     - Delay was timed even when the output that must stay low also crossed
+       0.5 VDD.
+     - A sense run with the skewed stage at ss prints glitch_v below 0.5 VDD,
+       and a copy with the winning node's PMOS removed prints 999.
+     - open
+   * - DR-15
+     - Charge carried into the cell by the read mux after it turned on again
+       was not counted, and summed pin currents let SAE cancel SAE_N.
+     - The self-check deck returns 2 C VDD squared for a capacitor between
+       PRE_N and SAE, and 2 C VDD squared for equal capacitors from SAE and
+       from SAE_N to VSS.
+     - open
+
+2. Second reading of the plan
+=============================
+
+A second reading of the plan, against the floorplan and the Release 2 column
+periphery, found two more cases. In the first, the PMOS row holds 8 devices
+(MPP1, MPE, MPP2, MPH, MP1, MP2 and the two output PMOS) whose diffusion graph
+has six nodes of odd degree (VDD, BL, BLB, the latch PMOS source, Q and Q_N).
+At least three diffusion strips are therefore needed in any device order, and
+with two diffusion breaks the strip formula of Gulrow Architecture, section
+3.2, gives about 5.4 um against the 5.2 um left inside the guard ring. In the
+second, the column control has no signal that turns the read mux off for a
+write, so a write driver that pulls a bitline low would fight the cell's
+precharge trio through the mux while PRE_N is low.
+
+The two cases are listed below with their fix and state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40 12
+
+   * - Case
+     - Failing case
+     - Fix
+     - State
+   * - 1
+     - The PMOS row does not fit the cell width in any one-strip device
+       order.
+     - A floorplan in which the equaliser MPE is not in the main PMOS strip,
+       see doc/sense_amp_layout.rst.
+     - open
+   * - 2
+     - A write driver would fight the cell's precharge through the read
+       mux.
+     - The column mux contract must hold both read muxes fully off from before
+       a write driver turns on until the bitlines are back at VDD. It is not
+       built yet, and the rule is recorded on the pending row
+       gulrow:r2:column_mux.
+     - open

@@ -1,0 +1,135 @@
+# ==============================================================================
+# sense_amp.py  Latch sense amplifier layout and netlist generator
+# ==============================================================================
+
+import pathlib
+
+from laygo2.object.database import Design
+
+from .. import netlist, params as parameter_file
+from ..primitives import column_strip, diff_pair, guard_ring, latch, precharge, tail_switch
+from ..tech import check_kit, rules as r
+from ..tech.mos import CONTACTED, Strip, draw_strip, layout_strip
+from ..tech.sketch import Sketch
+from . import sense_amp_circuit as circuit
+
+PARAMETERS = pathlib.Path(__file__).resolve().parent / "sense_amp.toml"
+COMMAND = "make netlist"
+BREAK = r.Act_b                       # space between the two PMOS halves
+
+
+def load(path=PARAMETERS):
+    return parameter_file.load(path, circuit.SIZED)
+
+
+def write_netlist(params, path):
+    text = netlist.subckt(params["cell"]["name"], circuit.PORTS, circuit.devices(params), COMMAND)
+    return netlist.write(path, text)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+SWAP = {"BL": "BLB", "BLB": "BL", "Q": "Q_N", "Q_N": "Q"}
+
+
+def mirror(geometry, axis):
+    """Geometry of a strip drawn as the mirror image of another about x = axis."""
+    flip = lambda x: 2 * axis - x
+    gates = [{**g, "x": flip(g["x"]), "left": flip(g["right"]), "right": flip(g["left"]),
+              **({"head_x": flip(g["head_x"])} if "head_x" in g else {})} for g in geometry["gates"]]
+    diffusions = [{**d, "x": flip(d["x"]), "left": flip(d["right"]), "right": flip(d["left"])} for d in geometry["diffusions"]]
+    return {"gates": gates, "diffusions": diffusions, "length": geometry["length"]}
+
+
+def strips(params):
+    """The NMOS strip, the left PMOS half and the trio island, each with its origin (um)."""
+    devices, plan = params["devices"], params["floorplan"]
+    width, height = column_strip.frame(params["cell"])
+    centre = width / 2
+
+    nmos = Strip("nmos", *column_strip.nmos_row(devices, plan, diff_pair.segment(devices, plan), tail_switch.fingers(devices, plan)))
+    pmos = Strip("pmos", *latch.pmos_half(devices, plan))
+    trio = Strip("pmos", *precharge.island(devices, plan), square=False)
+
+    # centre tail diffusion widened until each latch NMOS gate lines up with its PMOS gate
+    _, pdiffs, _ = layout_strip(pmos)
+    latch_right = centre - BREAK / 2 - (pdiffs[-1]["x1"] - pdiffs[-1]["x0"])
+    gates, diffusions, _ = layout_strip(nmos)
+    middle = len(nmos.nets) // 2
+    nmos.spread = [0.0] * len(nmos.nets)
+    nmos.spread[middle] = 2 * (centre - latch_right) - (diffusions[middle]["x1"] - diffusions[middle]["x0"])
+    gates, ndiffs, length = layout_strip(nmos)
+    nmos_x = centre - length / 2
+
+    # supply diffusion of the PMOS half widened until the output gates line up
+    output_x = nmos_x + gates[0]["x0"]
+    pgates, _, plength = layout_strip(pmos)
+    pmos.spread = [0.0] * len(pmos.nets)
+    pmos.spread[1] = (centre - BREAK / 2 - plength) - (output_x - pgates[0]["x0"])
+    _, pdiffs, plength = layout_strip(pmos)
+    pmos_x = centre - BREAK / 2 - plength
+    supply_contact = {1: pdiffs[1]["x0"] + r.Cnt_f + r.Cnt_a / 2}
+
+    # trio island as high as the comb and the n-well tie allow
+    _, tdiffs, tlength = layout_strip(trio)
+    widest = max(g.w for g in trio.gates)
+    tallest = max(d["h"] for d in tdiffs)
+    ring_bottom = height - r.NW_e - CONTACTED
+    trio_y = ring_bottom - max(widest + r.pSD_i + r.pSD_d1, tallest + 2 * r.Gat_d + precharge.COMB)
+    return {
+        "nmos": (nmos, (nmos_x, plan["nmos_y"]), {}),
+        "pmos": (pmos, (pmos_x, plan["pmos_y"]), supply_contact),
+        "trio": (trio, (centre - tlength / 2, trio_y), {}),
+        "width": width, "height": height, "centre": centre,
+    }
+
+
+def build_sketch(params, kit="ihp-sg13g2"):
+    """Every shape of the cell, in um, from the parameter set."""
+    check_kit(kit)
+    plan = params["floorplan"]
+    placed = strips(params)
+    width, height, centre = placed["width"], placed["height"], placed["centre"]
+    sketch = Sketch(params["cell"]["name"])
+    half = Sketch("left_half")
+
+    nmos_sketch, nmos = draw_strip(placed["nmos"][0], "nmos", placed["nmos"][1], placed["nmos"][2])
+    pmos_sketch, pmos = draw_strip(placed["pmos"][0], "pmos", placed["pmos"][1], placed["pmos"][2])
+    trio_sketch, trio = draw_strip(placed["trio"][0], "trio", placed["trio"][1], placed["trio"][2])
+    sketch.extend(nmos_sketch)
+    sketch.extend(trio_sketch)
+    half.extend(pmos_sketch)
+    pmos_right = mirror(pmos, centre)
+
+    ring = guard_ring.draw(width, height, plan["well_y"])
+    sketch.extend(ring["sketch"])
+
+    # tracks over the NMOS strip and in the gap
+    bottom = plan["nmos_y"]
+    tail_track, low_track, high_track = bottom + plan["tail_track"], bottom + plan["low_track"], bottom + plan["high_track"]
+    head_top = max(p["head"][1] for p in nmos["gates"] if p["gate"].head == "up")
+    link = head_top + r.M1_b + r.M1_a / 2 + 0.01
+
+    diff_pair.route_dummies(half, nmos, ring)
+    diff_pair.route_tail(sketch, nmos, tail_track)
+    diff_pair.route_cross(sketch, nmos, low_track, high_track)
+    tail_switch.route(sketch, nmos, width)
+    column_strip.route_outputs(half, nmos, pmos, low_track)
+    column_strip.route_supplies(half, nmos, pmos, ring, plan["source_jog"])
+    latch.route_half(half, nmos, pmos, link)
+    latch.route_access(sketch, [pmos, pmos_right], width)
+    latch.route_source(sketch, [pmos, pmos_right], plan["pmos_y"] + 0.5)
+    precharge.route(sketch, half, trio, pmos, ring, width, height)
+
+    sketch.extend(half)
+    sketch.extend(half.mirrored(centre, SWAP))
+    sketch.box("prBoundary", 0, 0, width, height)
+    return sketch
+
+
+def build_design(params, kit="ihp-sg13g2"):
+    design = Design(name=params["cell"]["name"], libname="gulrow")
+    design.append(build_sketch(params, kit).instance())
+    return design

@@ -1,0 +1,28 @@
+# ==============================================================================
+# build.py  Writes every layout and netlist of the library
+# ==============================================================================
+
+import argparse
+import pathlib
+
+from .blocks import sense_amp
+from .tech import gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gulrow.build", description="Write every GDS and netlist.")
+    parser.add_argument("--out", default="build", help="output folder (default build)")
+    parser.add_argument("--params", default=str(sense_amp.PARAMETERS), help="sense amplifier parameter file")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+
+    params = sense_amp.load(args.params)
+    sense_amp.write_netlist(params, out / "netlist" / "sense_amp.spice")
+    gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds")
+    for path in sorted(out.rglob("*")):
+        if path.is_file() and path.suffix in (".gds", ".spice"):
+            print(path)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,51 @@
+# ==============================================================================
+# latch.py  Cross-coupled latch PMOS half with its access device
+# ==============================================================================
+
+from ..tech.mos import Gate
+from ..tech.route import stack, wire
+from .column_strip import output
+
+
+def pmos_half(devices, plan):
+    """[Q_N] MPQN [VDD] MPH finger [TAIL_P] MP1 [BL]; the BLB half is its mirror."""
+    access, latch = devices["MPH"], devices["MP1"]
+    if access["nf"] != 2:
+        raise ValueError("latch: MPH must have nf = 2, one finger in each half")
+    if (devices["MP1"]["w"], devices["MP1"]["l"]) != (devices["MP2"]["w"], devices["MP2"]["l"]):
+        raise ValueError("latch: MP1 and MP2 must be drawn alike")
+    nets = ["Q_N", "VDD", "TAIL_P", "BL"]
+    gates = [
+        output(devices, "MPQN", "BL", plan),
+        Gate("MPHa", "SAE_N", access["w"] / 2, access["l"], "down", plan["head_reach"], -plan["head_shift"]),
+        Gate("MP1", "BLB", latch["w"], latch["l"]),
+    ]
+    return nets, gates
+
+
+def route_half(half, nmos, pmos, link):
+    """Left half: latch gate line, and the BL drains of both strips joined on Metal1."""
+    gate, line = nmos["gates"][3], pmos["gates"][2]
+    half.box("GatPoly", line["left"], gate["head"][0], line["right"], line["bottom"], "BLB")
+    n_drain, p_drain = nmos["diffusions"][3], pmos["diffusions"][3]
+    wire(half, "Metal1", n_drain["x"], n_drain["strap"][1], n_drain["x"], link, "BL")
+    wire(half, "Metal1", n_drain["x"], link, p_drain["x"], link, "BL")
+    wire(half, "Metal1", p_drain["x"], link, p_drain["x"], p_drain["strap"][0], "BL")
+
+
+def route_access(sketch, pmos_halves, width):
+    """Both access heads up to the SAE_N line on Metal3 across the cell."""
+    heads = [p for half in pmos_halves for p in half["gates"] if p["gate"].net == "SAE_N"]
+    y = sum(heads[0]["head"]) / 2
+    for placed in heads:
+        stack(sketch, placed["head_x"], y, "Metal1", "Metal3", "SAE_N")
+    wire(sketch, "Metal3", 0.1, y, width - 0.1, y, "SAE_N")
+    sketch.pin("Metal3", width / 2 - 0.2, y - 0.1, width / 2 + 0.2, y + 0.1, "SAE_N")
+
+
+def route_source(sketch, pmos_halves, y):
+    """The two latch PMOS sources tied by a Metal2 bar."""
+    taps = [d for half in pmos_halves for d in half["diffusions"] if d["net"] == "TAIL_P"]
+    for diffusion in taps:
+        stack(sketch, diffusion["x"], y, "Metal1", "Metal2", "TAIL_P")
+    wire(sketch, "Metal2", taps[0]["x"], y, taps[-1]["x"], y, "TAIL_P")

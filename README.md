@@ -1,0 +1,40 @@
+# Gulrow
+
+Gulrow is a Python library of laygo2 templates, grids and primitives for the
+low-voltage MOS devices of the IHP SG13G2 kit (ihp-sg13g2) at 1.2 V, and of the
+SRAM read-path blocks built from them. Each block is generated from one
+parameter file into a SPICE netlist and a GDS layout, so a device size is
+written once.
+
+The first block is a latch sense amplifier with an inverting output stage on
+each side, pitch-matched to two 3.36 um columns. It is signed off after
+extraction for DRC, LVS, area and pitch, and for offset, delay, energy, static
+current and supply-step rows at five corners.
+
+## 1. Getting started
+
+On a fresh machine, two commands are needed. Each one first makes the virtual
+environment `.venv` with the Python packages of `pyproject.toml`, if it is not
+there yet.
+
+| Command | Result |
+|---|---|
+| `make` | builds every layout and netlist from source into `build/` |
+| `make test` | runs the tests |
+
+`make netlist` copies the rebuilt netlists into `netlist/`, where they are
+committed. `make clean` removes `build/`.
+
+## 2. Sign-off
+
+The project needs the `signoff` tool, which is installed on the machine at
+`/usr/local/bin/signoff`, together with ngspice, Magic, KLayout and Netgen.
+`make signoff` runs `signoff run signoff/sense_amp.toml` on what `make` has
+built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which holds the items that are still open, one row each
+with its reason.
+
+`.ci/run` is the CI job. It installs what it uses, runs `make test` and
+`make`, then runs `signoff run signoff/sense_amp.toml` on the result, and
+prints `signoff/pending`.
