@@ -108,13 +108,13 @@ def build_sketch(params, kit="ihp-sg13g2"):
 
     # tracks over the NMOS strip and in the gap
     bottom = plan["nmos_y"]
-    tail_track, low_track, high_track = bottom + plan["tail_track"], bottom + plan["low_track"], bottom + plan["high_track"]
+    tail_track, low_track = bottom + plan["tail_track"], bottom + plan["low_track"]
     head_top = max(p["head"][1] for p in nmos["gates"] if p["gate"].head == "up")
     link = head_top + r.M1_b + r.M1_a / 2 + 0.01
 
     diff_pair.route_dummies(half, nmos, ring)
     diff_pair.route_tail(sketch, nmos, tail_track)
-    diff_pair.route_cross(sketch, nmos, low_track, high_track)
+    diff_pair.route_cross(sketch, nmos, low_track)
     tail_switch.route(sketch, nmos, width)
     column_strip.route_outputs(half, nmos, pmos, low_track)
     column_strip.route_supplies(half, nmos, pmos, ring, plan["source_jog"])

@@ -4,7 +4,7 @@
 
 from ..tech import rules as r
 from ..tech.mos import Gate
-from ..tech.route import PAD, stack, wire
+from ..tech.route import PAD, path, stack, wire
 
 
 def segment(devices, plan):
@@ -35,33 +35,34 @@ def route_dummies(half, nmos, ring):
             wire(half, "Metal1", placed["head_x"], (low + high) / 2, placed["head_x"], ring["vss"] - r.Cnt_c - r.Cnt_a / 2, "VSS")
 
 
-def route_tail(sketch, nmos, y):
-    """The three tail diffusions tied by a Metal2 bar across the pair."""
+def route_tail(sketch, nmos, y, layer="Metal3"):
+    """The three tail diffusions tied by a bar across the pair."""
     taps = [d for d in nmos["diffusions"] if d["net"] == "TAIL_N"]
     for diffusion in taps:
-        stack(sketch, diffusion["x"], y, "Metal1", "Metal2", "TAIL_N")
-    wire(sketch, "Metal2", taps[0]["x"], y, taps[-1]["x"], y, "TAIL_N")
+        stack(sketch, diffusion["x"], y, "Metal1", layer, "TAIL_N", pad="wide")
+    wire(sketch, layer, taps[0]["x"], y, taps[-1]["x"], y, "TAIL_N")
 
 
-def route_cross(sketch, nmos, low, high):
-    """Each latch gate head to the drain of the other side.
+def route_cross(sketch, nmos, track):
+    """Each latch gate head to the drain of the other side, on the output track.
 
-    The two connections must cross, so BLB runs on Metal2 at the lower track
-    and BL on Metal3 at the upper one, both over the NMOS strip.
+    Both heads drop on Metal2 alike. The two connections then cross, so the
+    last drop and the run to the far drain are on Metal2 for BL and on Metal3
+    for BLB, as mirror images.
     """
     heads = {p["gate"].name: p for p in nmos["gates"]}
     drains = {d["net"]: d for d in nmos["diffusions"] if d["net"] in ("BL", "BLB")}
     left, right = heads["MN1"], heads["MN2"]
-    y_left, y_right = sum(left["head"]) / 2, sum(right["head"]) / 2
+    y_head = sum(left["head"]) / 2
+    turn = track + PAD / 2 + r.Mn_b + PAD / 2
 
-    stack(sketch, left["head_x"], y_left, "Metal1", "Metal2", "BLB")
-    wire(sketch, "Metal2", left["head_x"], y_left, left["head_x"], low, "BLB")
-    wire(sketch, "Metal2", left["head_x"], low, drains["BLB"]["x"], low, "BLB")
-    stack(sketch, drains["BLB"]["x"], low, "Metal1", "Metal2", "BLB")
+    for head, net in ((right, "BL"), (left, "BLB")):
+        stack(sketch, head["head_x"], y_head, "Metal1", "Metal2", net)
+        wire(sketch, "Metal2", head["head_x"], y_head, head["head_x"], turn, net)
 
-    stack(sketch, right["head_x"], y_right, "Metal1", "Metal2", "BL")
-    wire(sketch, "Metal2", right["head_x"], y_right, right["head_x"], high, "BL")
-    stack(sketch, right["head_x"], high, "Metal2", "Metal3", "BL")
-    wire(sketch, "Metal3", right["head_x"], high, drains["BL"]["x"], high, "BL")
-    stack(sketch, drains["BL"]["x"], high, "Metal2", "Metal3", "BL", pad="none")
-    wire(sketch, "Metal2", drains["BL"]["x"], low, drains["BL"]["x"], high, "BL", PAD)
+    wire(sketch, "Metal2", right["head_x"], turn, right["head_x"], track, "BL")
+    wire(sketch, "Metal2", right["head_x"], track, drains["BL"]["x"], track, "BL")
+
+    stack(sketch, left["head_x"], turn, "Metal2", "Metal3", "BLB", pad="none")
+    path(sketch, "Metal3", [(left["head_x"], turn), (left["head_x"], track), (drains["BLB"]["x"], track)], "BLB")
+    stack(sketch, drains["BLB"]["x"], track, "Metal2", "Metal3", "BLB", pad="none")
