@@ -17,11 +17,10 @@ def main(argv=None):
     out = pathlib.Path(args.out)
 
     params = sense_amp.load(args.params)
-    sense_amp.write_netlist(params, out / "netlist" / "sense_amp.spice")
-    gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds")
-    for path in sorted(out.rglob("*")):
-        if path.is_file() and path.suffix in (".gds", ".spice"):
-            print(path)
+    written = [sense_amp.write_netlist(params, out / "netlist" / "sense_amp.spice"),
+               gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds")]
+    for path in written:
+        print(path)
 
 
 if __name__ == "__main__":

@@ -2,15 +2,18 @@
 # sense_amp.py  Latch sense amplifier layout and netlist generator
 # ==============================================================================
 
+import dataclasses
 import pathlib
+
+import numpy as np
 
 from laygo2.object.database import Design
 
 from .. import netlist, params as parameter_file
 from ..primitives import column_strip, diff_pair, guard_ring, latch, precharge, tail_switch
 from ..tech import check_kit, rules as r
-from ..tech.mos import CONTACTED, Strip, draw_strip, layout_strip
-from ..tech.sketch import Sketch
+from ..tech.mos import CONTACTED, NMOS, PMOS, Strip, draw_strip, layout_strip
+from ..tech.sketch import Sketch, nm
 from . import sense_amp_circuit as circuit
 
 PARAMETERS = pathlib.Path(__file__).resolve().parent / "sense_amp.toml"
@@ -70,7 +73,7 @@ def strips(params):
     pmos.spread[1] = (centre - BREAK / 2 - plength) - (output_x - pgates[0]["x0"])
     _, pdiffs, plength = layout_strip(pmos)
     pmos_x = centre - BREAK / 2 - plength
-    supply_contact = {1: pdiffs[1]["x0"] + r.Cnt_f + r.Cnt_a / 2}
+    pmos.contacts = {1: pdiffs[1]["x0"] + r.Cnt_f + r.Cnt_a / 2}
 
     # trio island as high as the comb and the n-well tie allow
     _, tdiffs, tlength = layout_strip(trio)
@@ -79,15 +82,15 @@ def strips(params):
     ring_bottom = height - r.NW_e - CONTACTED
     trio_y = ring_bottom - max(widest + r.pSD_i + r.pSD_d1, tallest + 2 * r.Gat_d + precharge.COMB)
     return {
-        "nmos": (nmos, (nmos_x, plan["nmos_y"]), {}),
-        "pmos": (pmos, (pmos_x, plan["pmos_y"]), supply_contact),
-        "trio": (trio, (centre - tlength / 2, trio_y), {}),
+        "nmos": (nmos, (nmos_x, plan["nmos_y"])),
+        "pmos": (pmos, (pmos_x, plan["pmos_y"])),
+        "trio": (trio, (centre - tlength / 2, trio_y)),
         "width": width, "height": height, "centre": centre,
     }
 
 
 def build_sketch(params, kit="ihp-sg13g2"):
-    """Every shape of the cell, in um, from the parameter set."""
+    """The routing, ring and wells of the cell, in um, and the strips to place as template instances."""
     check_kit(kit)
     plan = params["floorplan"]
     placed = strips(params)
@@ -95,12 +98,9 @@ def build_sketch(params, kit="ihp-sg13g2"):
     sketch = Sketch(params["cell"]["name"])
     half = Sketch("left_half")
 
-    nmos_sketch, nmos = draw_strip(placed["nmos"][0], "nmos", placed["nmos"][1], placed["nmos"][2])
-    pmos_sketch, pmos = draw_strip(placed["pmos"][0], "pmos", placed["pmos"][1], placed["pmos"][2])
-    trio_sketch, trio = draw_strip(placed["trio"][0], "trio", placed["trio"][1], placed["trio"][2])
-    sketch.extend(nmos_sketch)
-    sketch.extend(trio_sketch)
-    half.extend(pmos_sketch)
+    _, nmos = draw_strip(*placed["nmos"][:1], "nmos", placed["nmos"][1])
+    _, pmos = draw_strip(*placed["pmos"][:1], "pmos", placed["pmos"][1])
+    _, trio = draw_strip(*placed["trio"][:1], "trio", placed["trio"][1])
     pmos_right = mirror(pmos, centre)
 
     ring = guard_ring.draw(width, height, plan["well_y"])
@@ -126,10 +126,48 @@ def build_sketch(params, kit="ihp-sg13g2"):
     sketch.extend(half)
     sketch.extend(half.mirrored(centre, SWAP))
     sketch.box("prBoundary", 0, 0, width, height)
-    return sketch
+
+    (pmos_strip, (pmos_x, pmos_y)) = placed["pmos"]
+    instances = [
+        (NMOS, "nmos_strip", *placed["nmos"], "R0"),
+        (PMOS, "pmos_left", pmos_strip, (pmos_x, pmos_y), "R0"),
+        (PMOS, "pmos_right", pmos_strip, (2 * centre - pmos_x, pmos_y), "MY"),
+        (PMOS, "precharge_trio", *placed["trio"], "R0"),
+    ]
+    return sketch, instances
 
 
 def build_design(params, kit="ihp-sg13g2"):
+    """The cell as a laygo2 design: strip template instances and one instance of routing."""
+    sketch, instances = build_sketch(params, kit)
     design = Design(name=params["cell"]["name"], libname="gulrow")
-    design.append(build_sketch(params, kit).instance())
+    for template, name, strip, (x, y), transform in instances:
+        instance = template.generate(name=name, transform=transform, params={"strip": strip})
+        instance.xy = np.array([nm(x), nm(y)])
+        design.append(instance)
+    design.append(sketch.instance())
     return design
+
+
+# ------------------------------------------------------------------------------
+# Devices as drawn
+# ------------------------------------------------------------------------------
+
+MIRRORED = {"MPQN": "MPQ", "MPHa": "MPHb", "MP1": "MP2"}
+FINGERS = {"MNTa": "MNT", "MNTb": "MNT", "MPHa": "MPH", "MPHb": "MPH"}
+
+
+def drawn_devices(params):
+    """Each device as the strips draw it: {name: (total width, length, fingers, primitive)}."""
+    placed = strips(params)
+    gates = list(placed["nmos"][0].gates) + list(placed["trio"][0].gates)
+    for gate in placed["pmos"][0].gates:
+        gates += [gate, dataclasses.replace(gate, name=MIRRORED[gate.name])]
+    found = {}
+    for gate in gates:
+        name = FINGERS.get(gate.name, gate.name)
+        width, length, fingers, primitive = found.get(name, (0.0, gate.l, 0, gate.primitive))
+        if (length, primitive) != (gate.l, gate.primitive):
+            raise ValueError(f"{name}: fingers drawn with different lengths or by different primitives")
+        found[name] = (round(width + gate.w, 6), length, fingers + 1, primitive)
+    return found

@@ -2,7 +2,10 @@
 # column_strip.py  Pitch-matched column strip and its single devices
 # ==============================================================================
 
-from ..tech import rules as r
+import numpy as np
+
+from ..tech import grids, rules as r
+from ..tech.sketch import nm
 from ..tech.mos import Gate
 from ..tech.route import stack, wire
 
@@ -14,6 +17,11 @@ def frame(cell):
     width = cell["columns"] * cell["column_pitch"]
     if not r.on_grid(width) or not r.on_grid(cell["height"]):
         raise ValueError(f"column_strip: frame {width:g} x {cell['height']:g} um is off the {r.GRID:g} um grid")
+    grid = grids.placement()
+    columns = grids.tracks(width)
+    edge = grid.phy2abs(np.array([nm(width), 0]))[0]
+    if edge != columns:
+        raise ValueError(f"column_strip: frame edge falls on placement track {edge}, not {columns}")
     return width, cell["height"]
 
 
@@ -21,7 +29,7 @@ def output(devices, name, net, plan, head="none", shift=0.0):
     size = devices[name]
     if size["nf"] != 1:
         raise ValueError(f"column_strip: {name} must have nf = 1")
-    return Gate(name, net, size["w"], size["l"], head, plan["head_reach"], shift)
+    return Gate(name, net, size["w"], size["l"], head, plan["head_reach"], shift, "column_strip")
 
 
 def nmos_row(devices, plan, pair, tail):

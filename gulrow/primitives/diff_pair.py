@@ -19,10 +19,10 @@ def segment(devices, plan):
     shift, dummy = plan["head_shift"], plan["dummy_shift"]
     nets = ["TAIL_N", "BL", "TAIL_N", "BLB", "TAIL_N"]
     gates = [
-        Gate("MND1", "VSS", w, l, "down", down, dummy),
-        Gate("MN1", "BLB", w, l, "up", up, shift),
-        Gate("MN2", "BL", w, l, "up", up, -shift),
-        Gate("MND2", "VSS", w, l, "down", down, -dummy),
+        Gate("MND1", "VSS", w, l, "down", down, dummy, "diff_pair"),
+        Gate("MN1", "BLB", w, l, "up", up, shift, "diff_pair"),
+        Gate("MN2", "BL", w, l, "up", up, -shift, "diff_pair"),
+        Gate("MND2", "VSS", w, l, "down", down, -dummy, "diff_pair"),
     ]
     return nets, gates
 

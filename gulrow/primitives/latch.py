@@ -17,8 +17,8 @@ def pmos_half(devices, plan):
     nets = ["Q_N", "VDD", "TAIL_P", "BL"]
     gates = [
         output(devices, "MPQN", "BL", plan),
-        Gate("MPHa", "SAE_N", access["w"] / 2, access["l"], "down", plan["head_reach"], -plan["head_shift"]),
-        Gate("MP1", "BLB", latch["w"], latch["l"]),
+        Gate("MPHa", "SAE_N", access["w"] / 2, access["l"], "down", plan["head_reach"], -plan["head_shift"], "latch"),
+        Gate("MP1", "BLB", latch["w"], latch["l"], primitive="latch"),
     ]
     return nets, gates
 

@@ -17,7 +17,7 @@ def island(devices, plan):
     if (devices["MPP1"]["w"], devices["MPP1"]["l"]) != (devices["MPP2"]["w"], devices["MPP2"]["l"]):
         raise ValueError("precharge: MPP1 and MPP2 must be drawn alike")
     nets = ["VDD", "BL", "BLB", "VDD"]
-    gates = [Gate(name, "PRE_N", devices[name]["w"], devices[name]["l"]) for name in ("MPP1", "MPE", "MPP2")]
+    gates = [Gate(name, "PRE_N", devices[name]["w"], devices[name]["l"], primitive="precharge") for name in ("MPP1", "MPE", "MPP2")]
     spread = plan["trio_spread"]
     return nets, gates, [0.0, spread, spread, 0.0]
 

@@ -12,7 +12,7 @@ def fingers(devices, plan):
     if tail["nf"] != 2:
         raise ValueError("tail_switch: nf must be 2, one finger on each side of the pair")
     w, reach, shift = tail["w"] / 2, plan["down_reach"], plan["tail_shift"]
-    return Gate("MNTa", "SAE", w, tail["l"], "down", reach, shift), Gate("MNTb", "SAE", w, tail["l"], "down", reach, -shift)
+    return Gate("MNTa", "SAE", w, tail["l"], "down", reach, shift, "tail_switch"), Gate("MNTb", "SAE", w, tail["l"], "down", reach, -shift, "tail_switch")
 
 
 def route(sketch, nmos, width):

@@ -23,6 +23,17 @@ class SizeError(ValueError):
     pass
 
 
+# ------------------------------------------------------------------------------
+# Size checks
+# ------------------------------------------------------------------------------
+
+def check_size(where, name, value, least):
+    if value < least - 1e-9:
+        raise SizeError(f"{where}: {name} = {value:g} um is under the kit minimum of {least:g} um")
+    if not r.on_grid(value):
+        raise SizeError(f"{where}: {name} = {value:g} um is off the {r.GRID:g} um grid")
+
+
 @dataclasses.dataclass
 class Gate:
     name: str
@@ -32,6 +43,11 @@ class Gate:
     head: str = "none"        # "up", "down" or "none"
     reach: float = 0.0        # head distance beyond the Activ edge, um
     shift: float = 0.0        # head offset along the strip, um
+    primitive: str = ""       # the primitive that placed the device
+
+    def __post_init__(self):
+        check_size(f"gate {self.name}", "w", self.w, r.W_MIN)
+        check_size(f"gate {self.name}", "l", self.l, r.L_MIN)
 
 
 @dataclasses.dataclass
@@ -42,17 +58,7 @@ class Strip:
     spread: list = None       # extra width of each diffusion, um
     skip: dict = None         # diffusion index: contact rows left out at the top
     square: bool = True       # square Metal1 pad on a lone contact, for straps no wire extends
-
-
-# ------------------------------------------------------------------------------
-# Size checks
-# ------------------------------------------------------------------------------
-
-def check_size(where, name, value, least):
-    if value < least - 1e-9:
-        raise SizeError(f"{where}: {name} = {value:g} um is under the kit minimum of {least:g} um")
-    if not r.on_grid(value):
-        raise SizeError(f"{where}: {name} = {value:g} um is off the {r.GRID:g} um grid")
+    contacts: dict = None     # diffusion index: contact column x from the strip start, um
 
 
 # ------------------------------------------------------------------------------
@@ -71,9 +77,6 @@ def layout_strip(strip):
     if len(strip.nets) != len(strip.gates) + 1:
         raise ValueError("a strip needs one diffusion more than gates")
     spread = strip.spread or [0.0] * len(strip.nets)
-    for gate in strip.gates:
-        check_size(f"gate {gate.name}", "w", gate.w, r.W_MIN)
-        check_size(f"gate {gate.name}", "l", gate.l, r.L_MIN)
     x, gates, diffusions = 0.0, [], []
     for index, net in enumerate(strip.nets):
         left = strip.gates[index - 1] if index else None
@@ -99,13 +102,13 @@ def contact_rows(height, skip=0):
     return rows[:len(rows) - skip] if skip < len(rows) else rows[:1]
 
 
-def draw_strip(strip, name, origin=(0.0, 0.0), contact_at=None):
+def draw_strip(strip, name, origin=(0.0, 0.0)):
     """Activ, gate poly with heads, contacts and Metal1 straps of one strip placed at origin (um)."""
     sketch = Sketch(name)
     ox, oy = origin
     gates, diffusions, length = layout_strip(strip)
     skip = strip.skip or {}
-    contact_at = contact_at or {}
+    contact_at = strip.contacts or {}
 
     tallest = max(diffusion["h"] for diffusion in diffusions)
     for index, diffusion in enumerate(diffusions):
