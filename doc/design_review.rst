@@ -58,7 +58,9 @@ The findings are listed below with the test or run that shows each one fixed.
        and at most 5.95 um tall) and the kit DRC run of
        ``signoff run signoff/sense_amp.toml`` (no Cnt.f or NW errors), with
        signoff's area and pitch rows.
-     - open
+     - closed by test_extent and the drc, area and pitch items of
+       ``signoff run signoff/sense_amp.toml``, which report no violation,
+       39.984 um2 and 6.72 um
    * - DR-6
      - A supply-step search that failed at both ends gave a shift of 0 mV,
        which read as met.
@@ -148,9 +150,11 @@ The two cases are listed below with their fix and state.
    * - 1
      - The PMOS row does not fit the cell width in any one-strip device
        order.
-     - A floorplan in which the equaliser MPE is not in the main PMOS strip,
-       see doc/sense_amp_layout.rst.
-     - open
+     - The access device is split into two fingers and the trio moved to a
+       strip of its own, so the PMOS row is two mirrored halves with one break
+       (doc/sense_amp_layout.rst, section 2).
+     - closed by the drc, lvs, area and pitch items of
+       ``signoff run signoff/sense_amp.toml``
    * - 2
      - A write driver would fight the cell's precharge through the read
        mux.

@@ -1,0 +1,152 @@
+=========================
+Sense Amplifier Floorplan
+=========================
+
+1. Cell frame
+=============
+
+The cell is 6.72 um wide, two columns of 3.36 um or twelve 0.56 um placement
+tracks, and 5.95 um tall, so its area is 39.98 um2 against the 40 um2 limit.
+Every shape lies inside this frame, including the guard ring. The figures come
+from ``signoff run signoff/sense_amp.toml`` (area and pitch rows, and the DRC,
+LVS and extraction checks).
+
+The cell is built from four device strips and one guard ring. The strips are
+laygo2 template instances of the sg13_lv_nmos and sg13_lv_pmos strip templates
+in gulrow/tech/mos.py, and the BLB half of the PMOS row is the BL half placed
+with the MY transform. The table below gives each strip with its devices in
+order from left to right and the bottom edge of its Activ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Strip
+     - Devices, with the diffusion nets between them
+     - Activ bottom
+   * - NMOS
+     - [Q_N] MNQN [VSS] MNT [TAIL_N] MND1 [BL] MN1 [TAIL_N] MN2 [BLB] MND2
+       [TAIL_N] MNT [VSS] MNQ [Q]
+     - 0.81 um
+   * - PMOS, two halves
+     - [Q_N] MPQN [VDD] MPH [TAIL_P] MP1 [BL], a 0.21 um break, then
+       [BLB] MP2 [TAIL_P] MPH [VDD] MPQ [Q]
+     - 3.465 um
+   * - Precharge trio
+     - [VDD] MPP1 [BL] MPE [BLB] MPP2 [VDD]
+     - 4.83 um
+
+Each gate keeps its own width inside a strip. Where a diffusion is taller than
+the gate beside it, the tall part of the diffusion stands 0.07 um (Gat.d) from
+the gate, so that the gate's end cap clears it, and the contact moves 0.03 um
+away from the gate to keep its Activ enclosure. The single-finger latch NMOS
+(1.5 um) is the tallest device, and the NMOS strip is 5.27 um long.
+
+2. Rows that do not fit one strip
+=================================
+
+The eight PMOS devices meet at VDD, BL, BLB, TAIL_P, Q and Q_N, and six of these
+nodes have an odd number of device ends. One strip per row therefore cannot
+hold them, as the second reading of the plan found (doc/design_review.rst,
+section 2). The access device MPH is split into two fingers, which makes VDD
+and TAIL_P even, and the trio is moved to a strip of its own below the n-well
+tie. The PMOS row is then two mirrored halves whose BL and BLB ends meet at a
+0.21 um break on the cell's axis.
+
+The trio gates are joined by a poly comb above the trio strip, inside the
+0.33 um that pSD.i and pSD.d1 leave between the trio gates and the n-well
+tie. The comb runs out to a contact head beside each end of the strip, 0.18 um
+from the strip's supply strap on Metal1.
+
+3. Alignment of the two rows
+============================
+
+Each latch gate line and each output gate line is one poly line from its NMOS
+gate to its PMOS gate. The centre tail diffusion of the NMOS strip is widened
+by 0.51 um until MN1 and MN2 end where MP1 and MP2 end, and the supply
+diffusion of each PMOS half is widened by 0.61 um until the output PMOS gates
+stand over the output NMOS gates. The output and latch lines have their
+contact heads in the row gap, 0.20 um above the NMOS strip, moved 0.20 um
+towards the source side of the NMOS, because the drain straps of BL and BLB
+pass through the gap on the other side.
+
+4. Wiring
+=========
+
+The wiring layers follow Gulrow Architecture, section 3.3. The table below
+gives the connection of each net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Net
+     - Wiring
+   * - VSS, VDD
+     - Metal1 rails on the substrate and n-well parts of the ring. NMOS
+       sources and the dummy gates drop to VSS, PMOS and trio sources rise to
+       VDD, all on Metal1.
+   * - BL, BLB
+     - Metal2 from the top edge to the trio strip, Metal1 down to the latch
+       PMOS drain and across the row gap to the latch NMOS drain. The gate of
+       the other side's latch line and the output gate line of the same side
+       reach the NMOS drain on a Metal2 track over the NMOS strip.
+   * - Q, Q_N
+     - Metal2 from the bottom edge through the output NMOS drain to the
+       output PMOS drain.
+   * - TAIL_N
+     - A Metal3 bar over the NMOS strip across the three tail diffusions.
+   * - TAIL_P
+     - A Metal2 bar over the PMOS row across the two latch PMOS sources.
+   * - SAE, SAE_N, PRE_N
+     - Metal3 lines across the whole width, fed from the contact heads of the
+       tail fingers (below the NMOS strip), the access fingers (in the row
+       gap) and the trio comb (beside the trio strip).
+
+The two latch connections must cross. Both heads drop on Metal2 alike, and
+the crossing itself is drawn as mirror images on two layers: BL runs on
+Metal2 and BLB on Metal3, on the same track. The base layers (Activ, GatPoly,
+Cont, pSD, NWell) and Metal1 are exact mirror images about the cell's axis,
+which tests/test_sense_amp_layout.py::test_halves_mirror holds.
+
+5. Wiring imbalance after extraction
+====================================
+
+The crossing leaves BL and BLB with unequal coupling to the nets that swing
+when the latch fires. The table below gives the coupling capacitances of the
+extraction made by ``signoff run signoff/sense_amp.toml --only pex`` (Magic,
+capacitance only), which the offset bench of the next release step must
+account for in the mean offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Coupling to
+     - BL (fF)
+     - BLB (fF)
+     - Difference (fF)
+   * - TAIL_N
+     - 0.469
+     - 0.560
+     - 0.091
+   * - SAE_N
+     - 0.125
+     - 0.171
+     - 0.046
+   * - SAE
+     - 0.031
+     - 0.030
+     - 0.001
+   * - VSS
+     - 0.593
+     - 0.608
+     - 0.015
+
+Other crossings were drawn and extracted on the way to this one. The charge
+that the firing edges couple in (0.8 V on TAIL_N, 1.2 V on SAE and SAE_N,
+weighted by each coupling) differed between BL and BLB by 0.13 fC with the
+two links on Metal2 at two tracks, by 0.15 fC with the crossing above but the
+tail bar on Metal2, and by 0.24 fC with the layers of the drops exchanged.
+The crossing kept gives 0.13 fC, the same as the best of these, and it alone
+balances the coupling to SAE, which the Metal3 tail bar shields.

@@ -7,9 +7,10 @@ parameter file into a SPICE netlist and a GDS layout, so a device size is
 written once.
 
 The first block is a latch sense amplifier with an inverting output stage on
-each side, pitch-matched to two 3.36 um columns. It is signed off after
-extraction for DRC, LVS, area and pitch, and for offset, delay, energy, static
-current and supply-step rows at five corners.
+each side, pitch-matched to two 3.36 um columns. Its specification holds DRC, LVS, area
+and pitch, and offset, delay, energy, static current and supply-step rows at
+five corners after extraction. The rows not met yet are listed in
+`signoff/pending`.
 
 ## 1. Getting started
 
