@@ -53,6 +53,7 @@ def strips(params):
     centre = width / 2
 
     nmos = Strip("nmos", *column_strip.nmos_row(devices, plan, diff_pair.segment(devices, plan), tail_switch.fingers(devices, plan)))
+    nmos.square = (0, len(nmos.nets) - 1)
     pmos = Strip("pmos", *latch.pmos_half(devices, plan))
     trio = Strip("pmos", *precharge.island(devices, plan), square=False)
 
@@ -81,6 +82,10 @@ def strips(params):
     tallest = max(d["h"] for d in tdiffs)
     ring_bottom = height - r.NW_e - CONTACTED
     trio_y = ring_bottom - max(widest + r.pSD_i + r.pSD_d1, tallest + 2 * r.Gat_d + precharge.COMB)
+    pmos_top = plan["pmos_y"] + max(d["h"] for d in pdiffs)
+    if pmos_top + r.Gat_c + r.Gat_d > trio_y + 1e-9:
+        raise ValueError(f"floorplan: the PMOS row reaches {pmos_top:.3f} um, so the trio island at {trio_y:.3f} um "
+                         f"has no room; the PMOS widths must stay under {trio_y - r.Gat_c - r.Gat_d - plan['pmos_y']:.3f} um")
     return {
         "nmos": (nmos, (nmos_x, plan["nmos_y"])),
         "pmos": (pmos, (pmos_x, plan["pmos_y"])),

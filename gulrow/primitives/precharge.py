@@ -50,7 +50,9 @@ def route(sketch, half, trio, pmos, ring, width, height):
     vdd, bl = trio["diffusions"][0], trio["diffusions"][1]
     wire(half, "Metal1", vdd["x"], vdd["strap"][0], vdd["x"], ring["vdd"] + r.Cnt_c + r.Cnt_a / 2, "VDD")
     drain = pmos["diffusions"][3]
-    half.box("Metal1", min(bl["x"], drain["x"]) - r.M1_a / 2, drain["strap"][1],
+    jog = bottom - r.Gat_d - r.M1_a
+    wire(half, "Metal1", drain["x"], drain["strap"][1], drain["x"], jog, "BL")
+    half.box("Metal1", min(bl["x"], drain["x"]) - r.M1_a / 2, jog - r.M1_a / 2,
              max(bl["x"], drain["x"]) + r.M1_a / 2, bl["strap"][0], "BL")
     y = sum(bl["strap"]) / 2
     stack(half, bl["x"], y, "Metal1", "Metal2", "BL")

@@ -57,7 +57,7 @@ class Strip:
     gates: list
     spread: list = None       # extra width of each diffusion, um
     skip: dict = None         # diffusion index: contact rows left out at the top
-    square: bool = True       # square Metal1 pad on a lone contact, for straps no wire extends
+    square: object = True     # square Metal1 pad on a lone contact (True, False or diffusion indices)
     contacts: dict = None     # diffusion index: contact column x from the strip start, um
 
 
@@ -129,7 +129,8 @@ def draw_strip(strip, name, origin=(0.0, 0.0)):
         bottom = rows[0] - r.Cnt_a / 2 - r.M1_c1
         top = rows[-1] + r.Cnt_a / 2 + r.M1_c1
         half = r.M1_a / 2
-        if len(rows) == 1 and strip.square:
+        square = strip.square if isinstance(strip.square, bool) else index in strip.square
+        if len(rows) == 1 and square:
             # one contact: a square pad, since a bare strap is under the Metal1 area rule
             half, bottom, top = HEAD / 2, rows[0] - HEAD / 2, rows[0] + HEAD / 2
         sketch.box("Metal1", ox + centre - half, oy + bottom, ox + centre + half, oy + top, diffusion["net"])
