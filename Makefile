@@ -22,6 +22,7 @@ endif
 
 all: $(SETUP)
 	$(PYTHON) -m gulrow.build --out build
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit benches/.spiceinit
 
 netlist: all
 	cp build/netlist/*.spice netlist/

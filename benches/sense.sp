@@ -17,8 +17,8 @@ Sense bench of sense_amp
 .param t_back=3.7n                            $ bitlines back to VDD, mux still off
 .param t_fall='t_sae+t_hold+0.2n'             $ PRE_N falls after SAE
 .param t_on='t_fall+0.45n'                    $ read mux on once the trio has restored
-.param t_cycle=5n
-.param t_next='t_pre+t_cycle'
+.param t_precharge=1.25n                      $ PRE_N low before the next cycle
+.param t_next='t_fall+t_precharge'
 .param t_low='t_next+t_sae-t_pre'             $ SAE_N lowered in the next cycle
 
 * ------------------------------------------------------------------------------
@@ -62,9 +62,12 @@ vpin_pre  pre_drv  pre_n 0
 vpin_sae  sae_drv  sae   0
 vpin_saen saen_drv sae_n 0
 
-xdut bl blb pre_n sae sae_n q q_n vdd_cell 0 sense_amp
-cq  q   0 {cload}
-cqn q_n 0 {cload}
+xdut bl blb pre_n sae sae_n q q_n vdd_cell vss_cell sense_amp
+vvss vss_cell 0 0
+cq  q   q_load  {cload}
+cqn q_n qn_load {cload}
+vq  q_load  0 0
+vqn qn_load 0 0
 bhigh high 0 v='data > 0.5 ? v(q) : v(q_n)'
 blow  low  0 v='data > 0.5 ? v(q_n) : v(q)'
 .ends cycle
@@ -91,7 +94,7 @@ vk_vdd  k_vdd  0 {vdd}
 * ------------------------------------------------------------------------------
 
 .control
-tran 1p 6n
+tran 1p 7n
 let half = v(k_vdd)[0] / 2
 let t_pre = v(k_pre)[0]
 let t_next = v(k_next)[0]
@@ -118,6 +121,10 @@ foreach n 1 0
   meas tran line integ p_line from=$&t_pre to=$&t_next
   let i_cell = -i(v.x{$n}.vcell)
   meas tran hold avg i_cell from=$&t_static to=$&t_static_end
+  let i_load = i(v.x{$n}.vq) + i(v.x{$n}.vqn)
+  meas tran load integ i_load from=$&t_sae to=$&t_hold
+  let i_mux_abs = abs(i(v.x{$n}.vin_bl)) + abs(i(v.x{$n}.vin_blb))
+  meas tran mux_at find i_mux_abs at=$&t_sae
 
   let delay = delay_s * 1e12
   if glitch ge half
@@ -127,11 +134,15 @@ foreach n 1 0
   let bitline = line * 1e15
   let static = hold * 1e9
   let skew = (fall - rise) * 1e12
+  let load_fj = load * 2 * half * 1e15
+  let mux_na = mux_at * 1e9
   echo "delay_ps = $&delay"
   echo "glitch_v = $&glitch"
   echo "energy_fj = $&energy"
   echo "bitline_fj = $&bitline"
   echo "static_na = $&static"
   echo "skew_ps = $&skew"
+  echo "load_fj = $&load_fj"
+  echo "mux_na = $&mux_na"
 end
 .endc

@@ -1,0 +1,183 @@
+=====================
+Sense Amplifier Bench
+=====================
+
+1. Bench
+========
+
+benches/sense.sp runs one read cycle of the cell for each data value in one
+transient. Each data value has a copy of the whole bench, so that the two
+cycles share nothing but the schedule. The bitline model, drivers and
+schedule follow Gulrow Architecture, section 3.4, and the read mux keeps the
+order of section 3.1.
+
+The bench elements are listed below. None of them belongs to the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Element
+     - Model
+   * - Bitlines
+     - Ideal PWL sources with 25 fF on each line. The split (100 mV) goes on
+       BLB for data 1 and on BL for data 0, from 0.1 ns to 0.3 ns, and both
+       lines return to VDD at 3.7 ns, while the mux is still off.
+   * - Read mux
+     - Two sg13_lv_pmos, 1.0 um by 0.13 um, with mm_ok=0, gated by SEL_N.
+       SEL_N rises at 0.35 ns (50 ps edge) and falls 0.45 ns after PRE_N.
+       The mux feeds the cell through 0 V sources.
+   * - Control drivers
+     - One inverter for each of PRE_N, SAE and SAE_N (NMOS 1 um, PMOS 2 um)
+       on a supply of their own, each feeding its pin through a 0 V source.
+       SAE starts to rise one SAE edge (50 ps) after the mux is fully off.
+   * - Load
+     - 20 fF on Q and on Q_N, each through a 0 V source.
+
+The figures are printed once for each data value. Their definitions are the
+ones of Gulrow Architecture, section 3.4, with the windows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Window
+   * - delay_ps
+     - SAE rising through 0.5 VDD to the output that must rise (Q for
+       data 1) rising through 0.5 VDD, or 999 when glitch_v reaches 0.5 VDD.
+   * - glitch_v
+     - Highest level of the other output while SAE is high.
+   * - energy_fj
+     - Cell supply from one PRE_N rise to the next, plus VDD times the signed
+       charge of PRE_N, SAE and SAE_N, each from the driver edge that raises
+       it to the edge that lowers it (SAE_N up to its fall in the next
+       cycle), plus VDD times the charge through the mux into BL and BLB from
+       SEL_N falling through 0.5 VDD to the next PRE_N rise.
+   * - bitline_fj
+     - Signed energy of the two bitline sources over the cycle.
+   * - static_na
+     - Mean cell supply current from 2 ns to 3 ns after SAE starts to rise.
+   * - skew_ps, load_fj, mux_na
+     - Checks on the bench: SAE_N falling minus SAE rising at 0.5 VDD,
+       VDD times the charge into the rising output's load, and the mux
+       current when SAE starts to rise.
+
+2. Results after extraction
+===========================
+
+The figures below come from ``signoff sim signoff/sense_amp.toml sense`` on
+the extracted cell (Magic, capacitance only), with the sizes of
+gulrow/blocks/sense_amp.toml. The table gives the worst of the two data values
+at each corner, and static current at 27 C. The CI run of ``signoff run
+signoff/sense_amp.toml`` reports the same worst figures (287.3 ps at ss,
+85.6 fJ at ff and 3.34 nA at ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - delay_ps (limit 300)
+     - energy_fj (limit 80)
+     - static_na at 27 C (limit 50)
+     - bitline_fj
+   * - tt
+     - 174.4
+     - 69.7
+     - 0.43
+     - -0.03
+   * - ss
+     - 287.3
+     - 56.2
+     - 0.04
+     - 0.81
+   * - ff
+     - 113.1
+     - 85.6
+     - 3.34
+     - -0.72
+   * - sf
+     - 172.1
+     - 69.6
+     - 0.50
+     - -0.10
+   * - fs
+     - 177.6
+     - 69.8
+     - 0.74
+     - 0.04
+
+Delay and static current are met at every corner. Energy is not met at ff,
+where it is 85.6 fJ against 80 fJ, and stays open in signoff/pending. The
+attempts made are recorded in doc/sense_amp_attempts.rst. The two data
+values differ by 4 to 7 ps in delay, which comes from the unequal coupling of
+BL and BLB after extraction (doc/sense_amp_layout.rst, section 5).
+
+3. Runs for the review findings
+===============================
+
+The runs below show the findings of doc/design_review.rst fixed. Each names
+its command. The figures are for the extracted cell unless the command says
+``--schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Command
+     - Result
+   * - DR-1
+     - ``signoff sim signoff/sense_amp.toml sense --corner tt --schematic``
+       and ``--corner ss --schematic``
+     - Two delays at each corner and no failed measure: 156.6 ps at tt and
+       253.4 ps at ss (the schematic is symmetric, so both values are
+       equal). The fault tail_shrunk (tail 0.6 um) fails spec:delay with
+       332.7 ps at ss in the CI run.
+   * - DR-2 (delay)
+     - ``signoff sim signoff/sense_amp.toml sense --corner C --at e_sae=E``
+       for C in tt, ss, ff and E in 20p, 50p, 100p
+     - Delay moves by at most 4.1 ps (tt 174.3, 174.4, 177.4; ss 287.3,
+       287.3, 288.1; ff 111.9, 113.1, 116.0). The mux current when SAE
+       starts to rise is 522, 278 and 97 nA at tt, under 1 uA at every
+       corner and edge, so the mux is off before the tail turns on. The
+       offset part of DR-2 comes with the offset bench.
+   * - DR-3
+     - ``signoff sim signoff/sense_amp.toml sense --corner ff`` with
+       ``--at t_precharge=1n`` and ``--at t_precharge=2n``
+     - bitline_fj is -0.74 fJ at ff. Energy is 85.51 fJ with 1 ns and
+       85.65 fJ with 2 ns of precharge, 0.14 fJ apart. load_fj is 34.81 fJ
+       against 20 fF x 1.32 V x 1.32 V = 34.8 fJ by hand.
+   * - DR-10
+     - tests/test_sense_bench.py::test_energy_of_known_capacitors and
+       ``signoff sim signoff/sense_amp.toml sense --corner ff --at t_on=3.75n``
+     - The bench returns C VDD squared for 10 fF on PRE_N and V squared over
+       R times the cycle for 1 Mohm across the supply, within 0.05 fJ. With
+       the mux reconnected before PRE_N falls, bitline_fj rises to 18.1 fJ.
+   * - DR-14
+     - ``signoff run signoff/sense_amp.toml`` and
+       tests/test_sense_bench.py::test_glitch_stays_low_at_ss
+     - glitch_v at ss is 2.8 mV at most, far below 0.5 VDD, for both data
+       values. The bench prints 999 when both outputs rise
+       (test_both_outputs_high_read_as_failed). The copy without the
+       winning node's latch PMOS does not fail, see section 4.
+   * - DR-15
+     - tests/test_sense_bench.py::test_energy_of_known_capacitors and
+       ``signoff sim signoff/sense_amp.toml sense --corner ff --at t_on=3.95n``
+     - The bench returns 2 C VDD squared for 10 fF between PRE_N and SAE
+       and for 10 fF from each of SAE and SAE_N to VSS. With the mux on
+       0.1 ns after PRE_N falls, before the trio has restored the node,
+       energy is 84.9 fJ against 85.6 fJ, 0.65 fJ apart.
+
+4. Listed miss
+==============
+
+The review expected that removing the latch PMOS of the winning node would
+make the other output rise. In this cell it does not. Without MP1 the node BL
+only droops once the gate of MN1 (BLB) has fallen, so Q_N glitches by 31 mV
+at ss, 134 mV at tt and 357 mV at ff, and the delay stays valid. The test
+tests/test_sense_bench.py::test_winning_node_without_pull_up_fails is kept as
+an expected failure with this reason. The path that prints 999 is held by
+test_both_outputs_high_read_as_failed, in which a stand-in cell drives both
+outputs high.

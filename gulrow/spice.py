@@ -1,0 +1,74 @@
+# ==============================================================================
+# spice.py  ngspice runner, one batch process and one thread a run
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+PDK = "ihp-sg13g2"
+MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+STEPS = 2_000_000                   # ngspice output lines read at most
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open", re.I)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
+    if not root.is_dir():
+        raise SpiceError(f"no {PDK} kit under {root.parent}")
+    return root
+
+
+def deck(bench, cells, corner="tt", params=None, temp=27):
+    """A whole deck: title, corner models, the cells, the bench body without its title, and parameter overrides."""
+    body = pathlib.Path(bench).read_text().split("\n", 1)[1]
+    lines = [f"{pathlib.Path(bench).stem} at {corner}",
+             f".lib {kit_root() / MODELS} mos_{corner}",
+             f".temp {temp}",
+             cells, body]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def parse(text):
+    """{name: [values]} of every 'name = number' line; a line of that form with no number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            if not NUMBER.match(match[2]):
+                raise SpiceError(f"unreadable figure: {line.strip()}")
+            value = float(match[2])
+            if not math.isfinite(value):
+                raise SpiceError(f"figure is not finite: {line.strip()}")
+            found.setdefault(match[1].lower(), []).append(value)
+    return found
+
+
+def run(text, folder, limit=STEPS):
+    """Run a deck in its own folder beside a copy of the kit's .spiceinit; the printed figures."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    environment = os.environ | {"PDK": PDK, "PDK_ROOT": str(kit_root().parent), "OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "deck.log").write_text(output)
+    if len(output.splitlines()) > limit:
+        raise SpiceError(f"ngspice wrote more than {limit} lines in {folder}")
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {folder}: {(errors or [f'exit code {done.returncode}'])[0]}")
+    return parse(done.stdout)

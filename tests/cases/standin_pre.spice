@@ -1,0 +1,7 @@
+* standin_pre.spice  Stand-in cell: 10 fF on PRE_N, 1 Mohm across the supply
+.subckt sense_amp BL BLB PRE_N SAE SAE_N Q Q_N VDD VSS
+cpin PRE_N VSS 10f
+rsup VDD VSS 1meg
+eq   Q   VSS SAE VSS 1
+eqn  Q_N VSS SAE VSS 1
+.ends sense_amp
