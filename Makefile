@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test signoff clean
+.PHONY: all setup netlist test signoff mc clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -47,6 +47,11 @@ test: $(SETUP)
 
 signoff:
 	signoff run signoff/sense_amp.toml
+
+RUNS ?= 40
+SEED ?= 0
+mc: all
+	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED)
 
 clean:
 	rm -rf build

@@ -10,7 +10,8 @@ import shutil
 import subprocess
 
 PDK = "ihp-sg13g2"
-MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
+MODELS = "libs.tech/ngspice/models"
+DIODES = {"ss": "ss", "ff": "ff"}
 STEPS = 2_000_000                   # ngspice output lines read at most
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|fatal)\b|error:|Timestep too small|simulation\(s\) aborted|Unable to open", re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -28,13 +29,26 @@ def kit_root():
     return root
 
 
-def deck(bench, cells, corner="tt", params=None, temp=27):
-    """A whole deck: title, corner models, the cells, the bench body without its title, and parameter overrides."""
-    body = pathlib.Path(bench).read_text().split("\n", 1)[1]
-    lines = [f"{pathlib.Path(bench).stem} at {corner}",
-             f".lib {kit_root() / MODELS} mos_{corner}",
-             f".temp {temp}",
-             cells, body]
+def libraries(corner, mismatch=False, passives="typ"):
+    """The kit's corner sections, in the order the sign-off header loads them."""
+    end = "_mismatch" if mismatch else ""
+    folder = kit_root() / MODELS
+    sections = [("MOSlv", f"mos_{corner}{end}"), ("MOShv", f"mos_{corner}{end}"), ("RES", f"res_{passives}{end}"),
+                ("CAP", f"cap_{passives}{end}"), ("HBT", f"hbt_typ{end}"), ("DIO", f"dio_{DIODES.get(corner, 'tt')}")]
+    return [f".lib {folder}/corner{name}.lib {section}" for name, section in sections] + [f".include {folder}/sg13g2_bondpad.lib"]
+
+
+def deck(bench, cells, corner="tt", params=None, temp=27, seed=None, passives="typ"):
+    """A whole deck: title, corner models, seed, the cells, the bench body without its title, and overrides.
+
+    With a seed the mismatch sections are loaded and the seed set, so that one
+    run draws one sample.
+    """
+    bench = pathlib.Path(bench).resolve()
+    body = bench.read_text().split("\n", 1)[1]
+    body = re.sub(r"(?mi)^\.include\s+(\S+)", lambda match: f".include {bench.parent / match[1]}", body)
+    lines = [f"{bench.stem} at {corner}", *libraries(corner, seed is not None, passives)]
+    lines += [f".option seed={seed or 1}", f".temp {temp}", ".control", "set num_threads=1", ".endc", cells, body]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(lines) + "\n.end\n"
 
@@ -54,8 +68,11 @@ def parse(text):
     return found
 
 
-def run(text, folder, limit=STEPS):
-    """Run a deck in its own folder beside a copy of the kit's .spiceinit; the printed figures."""
+def run(text, folder, limit=STEPS, may_fail=()):
+    """Run a deck in its own folder beside a copy of the kit's .spiceinit; the printed figures.
+
+    A failed measure is an error unless may_fail names it.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
@@ -68,7 +85,8 @@ def run(text, folder, limit=STEPS):
     (folder / "deck.log").write_text(output)
     if len(output.splitlines()) > limit:
         raise SpiceError(f"ngspice wrote more than {limit} lines in {folder}")
-    errors = [line.strip() for line in output.splitlines() if ERROR.search(line)]
+    allowed = re.compile(rf"(?i)^\s*error: measure\s+({'|'.join(map(re.escape, may_fail))})\s") if may_fail else None
+    errors = [line.strip() for line in output.splitlines() if ERROR.search(line) and not (allowed and allowed.match(line))]
     if done.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed in {folder}: {(errors or [f'exit code {done.returncode}'])[0]}")
     return parse(done.stdout)

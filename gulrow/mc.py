@@ -1,0 +1,94 @@
+# ==============================================================================
+# mc.py  Offset Monte Carlo of the extracted sense amplifier
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import statistics
+import subprocess
+import sys
+
+from . import spice
+
+LIMIT = 50.0                        # mV, abs(mean) + 3 sigma
+FAILED = 999.0                      # what the offset bench prints for a failed search
+MAY_FAIL = ("sae_at",)              # as the offset bench of signoff/sense_amp.toml
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+class MonteCarloError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+def summarise(samples):
+    """mean, sigma (n - 1) and abs(mean) + 3 sigma of {seed: offset in mV}."""
+    if len(samples) < 2:
+        raise MonteCarloError(f"{len(samples)} samples: a sigma needs 2 or more")
+    failed = sorted(seed for seed, value in samples.items() if value >= FAILED)
+    if failed:
+        raise MonteCarloError(f"the search of seeds {', '.join(map(str, failed))} failed (999)")
+    values = list(samples.values())
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
+    return {"runs": len(values), "mean": mean, "sigma": sigma, "figure": abs(mean) + 3 * sigma,
+            "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+def offset_of(figures, where):
+    """The one offset among a run's printed figures."""
+    found = figures.get("offset_mv", [])
+    if len(found) != 1:
+        raise MonteCarloError(f"{where}: {len(found)} offset_mv lines, not one")
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def one(seed, cells, folder):
+    text = spice.deck(ROOT / "benches" / "offset.sp", cells, "tt", seed=seed)
+    return seed, offset_of(spice.run(text, folder / f"seed_{seed}", may_fail=MAY_FAIL), f"seed {seed}")
+
+
+def extracted():
+    """The netlist that signoff extracts from the built layout."""
+    subprocess.run(["signoff", "extract", "signoff/sense_amp.toml", "sense_amp"], cwd=ROOT, check=True, capture_output=True)
+    path = ROOT / "build" / "extracted" / "sense_amp.spice"
+    if not path.is_file():
+        raise MonteCarloError(f"signoff extract wrote no {path}")
+    return path.read_text()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gulrow.mc", description="Offset Monte Carlo of the extracted cell.")
+    parser.add_argument("--runs", type=int, default=40)
+    parser.add_argument("--seed", type=int, default=0, help="draw; seeds are SEED * 10000 + 1 to + RUNS, as signoff's")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    if args.runs < 2:
+        parser.error("--runs must be 2 or more")
+
+    cells = extracted()
+    folder = ROOT / "build" / "mc" / f"seed_{args.seed}"
+    seeds = [abs(args.seed) % 100_000 * 10_000 + sample + 1 for sample in range(args.runs)]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+        samples = dict(pool.map(one, seeds, [cells] * len(seeds), [folder] * len(seeds)))
+    result = summarise(samples)
+    print(f"command = make mc RUNS={args.runs} SEED={args.seed}")
+    print(f"runs = {result['runs']}")
+    print(f"mean_mv = {result['mean']:.3f}")
+    print(f"sigma_mv = {result['sigma']:.3f}")
+    print(f"offset_mv = {result['figure']:.3f}")
+    verdict = "within" if result["figure"] <= LIMIT else "over"
+    print(f"abs(mean) + 3 sigma is {verdict} the {LIMIT:g} mV limit")
+    return 0 if result["figure"] <= LIMIT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+# ==============================================================================
+# test_mc.py  Offset Monte Carlo summary
+# ==============================================================================
+
+import math
+
+import pytest
+
+from gulrow import mc, spice
+
+
+def pair(figure):
+    """Two samples whose abs(mean) + 3 sigma is the given figure."""
+    spread = figure / (3 * math.sqrt(2))
+    return {1: spread, 2: -spread}
+
+
+def test_just_inside_and_just_past_the_limit():
+    assert mc.summarise(pair(49.99))["figure"] == pytest.approx(49.99)
+    assert mc.summarise(pair(50.01))["figure"] == pytest.approx(50.01)
+    assert mc.summarise(pair(49.99))["figure"] <= mc.LIMIT < mc.summarise(pair(50.01))["figure"]
+
+
+def test_hand_figures():
+    result = mc.summarise({1: -2.0, 2: -4.0, 3: -9.0})
+    assert result["mean"] == pytest.approx(-5.0)
+    assert result["sigma"] == pytest.approx(math.sqrt(13.0))
+    assert result["figure"] == pytest.approx(5.0 + 3 * math.sqrt(13.0))
+    assert result["low"] == pytest.approx(-5.0 - 3 * math.sqrt(13.0))
+
+
+def test_order_does_not_matter():
+    forward = mc.summarise({1: 1.0, 2: 5.0, 3: 12.0})
+    backward = mc.summarise({1: 12.0, 2: 5.0, 3: 1.0})
+    assert forward == backward
+    mirrored = mc.summarise({1: -1.0, 2: -5.0, 3: -12.0})
+    assert mirrored["figure"] == pytest.approx(forward["figure"])
+
+
+@pytest.mark.parametrize("samples", [{}, {7: 3.0}])
+def test_too_few_samples_fail(samples):
+    with pytest.raises(mc.MonteCarloError, match="2 or more"):
+        mc.summarise(samples)
+
+
+def test_failed_search_fails_the_summary():
+    with pytest.raises(mc.MonteCarloError, match="seeds 3"):
+        mc.summarise({1: 2.0, 2: -1.0, 3: 999.0})
+
+
+def test_printed_offset_is_read_once():
+    assert mc.offset_of(spice.parse("trials = 13\noffset_mv = -4.5\n"), "run") == -4.5
+    with pytest.raises(mc.MonteCarloError, match="0 offset_mv"):
+        mc.offset_of(spice.parse("trials = 13\n"), "run")
+    with pytest.raises(mc.MonteCarloError, match="2 offset_mv"):
+        mc.offset_of(spice.parse("offset_mv = 1\noffset_mv = 2\n"), "run")
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        mc.offset_of(spice.parse("offset_mv = -4.5mV\n"), "run")

@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_offset_bench.py  Offset search: kept sample, bracket ends and guards
+# ==============================================================================
+
+import shutil
+
+import pytest
+
+from gulrow import spice
+
+from conftest import CASES, ROOT
+
+BENCHES = ROOT / "benches"
+SEED = 7
+
+
+def schematic():
+    return (ROOT / "netlist" / "sense_amp.spice").read_text()
+
+
+def bench_copy(tmp_path, edit=None):
+    """The three offset files in a folder of their own, with one file edited."""
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    for name in ("offset.sp", "readpath.inc", "search.ctl"):
+        shutil.copy(BENCHES / name, folder / name)
+    if edit:
+        name, old, new = edit
+        text = (folder / name).read_text()
+        assert old in text
+        (folder / name).write_text(text.replace(old, new))
+    return folder / "offset.sp"
+
+
+def test_sample_is_kept_across_trials(tmp_path):
+    found = spice.run(spice.deck(BENCHES / "offset.sp", schematic(), seed=SEED), tmp_path / "search")
+    offset = found["offset_mv"][0]
+    assert abs(offset) < 60 and found["trials"] == [13]
+    probes = " ".join(f"{(offset + step) / 1000:.6f}" for step in range(-4, 5))
+    text = spice.deck(CASES / "offset_probe.sp", schematic(), seed=SEED)
+    text = text.replace("\n.control\nop\n", f"\n.control\nset probes = ( {probes} )\nop\n")
+    probed = spice.run(text, tmp_path / "probe")
+    decisions = probed["decision"]
+    assert len(decisions) == 9 and set(decisions) <= {-1.0, 1.0}
+    assert sum(a != b for a, b in zip(decisions, decisions[1:])) == 1
+    assert decisions[0] == -1.0 and decisions[-1] == 1.0
+    assert probed["delvto_first"] == probed["delvto_last"]
+    assert probed["delvto_first"][0] != 0.0
+
+
+def test_nominal_offset_is_small(tmp_path):
+    found = spice.run(spice.deck(BENCHES / "offset.sp", schematic()), tmp_path)
+    assert abs(found["offset_mv"][0]) < 0.5
+
+
+def test_swapped_decision_prints_999(tmp_path):
+    deck = bench_copy(tmp_path, ("search.ctl", "meas tran q find v(x1.q) at=$&decide_at\n    meas tran qn find v(x1.q_n) at=$&decide_at",
+                                 "meas tran q find v(x1.q_n) at=$&decide_at\n    meas tran qn find v(x1.q) at=$&decide_at"))
+    found = spice.run(spice.deck(deck, schematic()), tmp_path / "run")
+    assert found["offset_mv"] == [999]
+
+
+def test_sae_held_low_prints_999(tmp_path):
+    deck = bench_copy(tmp_path, ("readpath.inc", "vsae_in  sae_in  0 pwl(", "vsae_in  sae_in  0 {vdd}\n* held low, not pwl("))
+    found = spice.run(spice.deck(deck, schematic()), tmp_path / "run", may_fail=("sae_at",))
+    assert found["offset_mv"] == [999]
+
+
+def test_failed_measure_not_allowed_fails(tmp_path):
+    deck = bench_copy(tmp_path, ("readpath.inc", "vsae_in  sae_in  0 pwl(", "vsae_in  sae_in  0 {vdd}\n* held low, not pwl("))
+    with pytest.raises(spice.SpiceError, match="sae_at"):
+        spice.run(spice.deck(deck, schematic()), tmp_path / "run")
