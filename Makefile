@@ -51,7 +51,7 @@ signoff:
 RUNS ?= 40
 SEED ?= 0
 mc: all
-	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED)
+	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED) $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build

@@ -56,6 +56,16 @@ def one(seed, cells, folder):
     return seed, offset_of(spice.run(text, folder / f"seed_{seed}", may_fail=MAY_FAIL), f"seed {seed}")
 
 
+def pair_shift(seed, cells, folder):
+    """Threshold shift MN1 - MN2 (mV) drawn in one sample of the schematic."""
+    text = spice.deck(ROOT / "tests" / "cases" / "offset_probe.sp", cells, "tt", seed=seed)
+    text = text.replace("\n.control\nop\n", "\n.control\nset probes = ( 0 )\nop\n", 1)
+    found = spice.run(text, folder / f"pair_{seed}")
+    if len(found.get("delvto_first", [])) != 1 or len(found.get("delvto_other", [])) != 1:
+        raise MonteCarloError(f"seed {seed}: the probe printed no single threshold shift of MN1 and MN2")
+    return seed, (found["delvto_first"][0] - found["delvto_other"][0]) * 1000
+
+
 def extracted():
     """The netlist that signoff extracts from the built layout."""
     subprocess.run(["signoff", "extract", "signoff/sense_amp.toml", "sense_amp"], cwd=ROOT, check=True, capture_output=True)
@@ -70,21 +80,27 @@ def main(argv=None):
     parser.add_argument("--runs", type=int, default=40)
     parser.add_argument("--seed", type=int, default=0, help="draw; seeds are SEED * 10000 + 1 to + RUNS, as signoff's")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--schematic", action="store_true", help="the schematic, with the threshold spread of MN1 - MN2 beside")
     args = parser.parse_args(argv)
     if args.runs < 2:
         parser.error("--runs must be 2 or more")
 
-    cells = extracted()
-    folder = ROOT / "build" / "mc" / f"seed_{args.seed}"
+    cells = (ROOT / "netlist" / "sense_amp.spice").read_text() if args.schematic else extracted()
+    folder = ROOT / "build" / "mc" / f"{'schematic' if args.schematic else 'extracted'}_seed_{args.seed}"
     seeds = [abs(args.seed) % 100_000 * 10_000 + sample + 1 for sample in range(args.runs)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         samples = dict(pool.map(one, seeds, [cells] * len(seeds), [folder] * len(seeds)))
+        shifts = dict(pool.map(pair_shift, seeds, [cells] * len(seeds), [folder] * len(seeds))) if args.schematic else {}
     result = summarise(samples)
-    print(f"command = make mc RUNS={args.runs} SEED={args.seed}")
+    print(f"command = make mc RUNS={args.runs} SEED={args.seed}" + " SCHEMATIC=1" * args.schematic)
     print(f"runs = {result['runs']}")
     print(f"mean_mv = {result['mean']:.3f}")
     print(f"sigma_mv = {result['sigma']:.3f}")
     print(f"offset_mv = {result['figure']:.3f}")
+    if shifts:
+        spread = statistics.stdev(shifts.values())
+        print(f"pair_sigma_mv = {spread:.3f}")
+        print(f"ratio = {result['sigma'] / spread:.3f}")
     verdict = "within" if result["figure"] <= LIMIT else "over"
     print(f"abs(mean) + 3 sigma is {verdict} the {LIMIT:g} mV limit")
     return 0 if result["figure"] <= LIMIT else 1
