@@ -20,6 +20,7 @@
 .param t_low='t_next+t_sae-t_pre'             $ SAE_N lowered in the next cycle
 .param t_step='t_sae+e_sae/2'                 $ supply step centred on SAE
 .param e_step=100p
+.param mux_mm=0                               $ read mux mismatch off (Gulrow Architecture, section 3.4)
 
 * ------------------------------------------------------------------------------
 * Control pin driver
@@ -48,8 +49,8 @@ vblb blb_src 0 pwl(0 {vdd} {t_split} {vdd} {t_split+e_split} {vdd-blb_drop} {t_b
 cbl  bl_src  0 25f
 cblb blb_src 0 25f
 vsel sel_n 0 pwl(0 0 {t_sel} 0 {t_sel+e_sel} {vdd} {t_on} {vdd} {t_on+e_sel} 0)
-xmux_bl  bl_src  sel_n bl_mux  vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok=0
-xmux_blb blb_src sel_n blb_mux vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok=0
+xmux_bl  bl_src  sel_n bl_mux  vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
+xmux_blb blb_src sel_n blb_mux vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
 vin_bl  bl_mux  bl  0
 vin_blb blb_mux blb 0
 

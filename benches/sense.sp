@@ -70,6 +70,11 @@ foreach n 1 0
   let skew = (fall - rise) * 1e12
   let load_fj = load * 2 * half * 1e15
   let mux_na = mux_at * 1e9
+  let cell_fj = cell * 1e15
+  let pre_fj = 2 * half * pre * 1e15
+  let sae_fj = 2 * half * sae * 1e15
+  let saen_fj = 2 * half * saen * 1e15
+  let mux_fj = 2 * half * mux * 1e15
   echo "delay_ps = $&delay"
   echo "glitch_v = $&glitch"
   echo "energy_fj = $&energy"
@@ -78,5 +83,10 @@ foreach n 1 0
   echo "skew_ps = $&skew"
   echo "load_fj = $&load_fj"
   echo "mux_na = $&mux_na"
+  echo "cell_fj = $&cell_fj"
+  echo "pre_fj = $&pre_fj"
+  echo "sae_fj = $&sae_fj"
+  echo "saen_fj = $&saen_fj"
+  echo "mux_fj = $&mux_fj"
 end
 .endc

@@ -34,6 +34,12 @@ The bench elements are listed below. None of them belongs to the cell.
    * - Load
      - 20 fF on Q and on Q_N, each through a 0 V source.
 
+One transient of 7 ns holds the whole cycle. The issue that asked for the
+bench set a cap of 3 ns on each transient, which the definitions below cannot
+keep, because static_na is read from 2 ns to 3 ns after SAE with SAE still
+high, and energy_fj runs from one PRE_N rise to the next (5.2 ns with this
+schedule).
+
 The figures are printed once for each data value. Their definitions are the
 ones of Gulrow Architecture, section 3.4, with the windows below.
 

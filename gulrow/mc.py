@@ -56,10 +56,28 @@ def one(seed, cells, folder):
     return seed, offset_of(spice.run(text, folder / f"seed_{seed}", may_fail=MAY_FAIL), f"seed {seed}")
 
 
+def latch_pair(cells):
+    """Instance names of MN1 (drain BL, gate BLB) and MN2 (drain BLB, gate BL) in a netlist."""
+    found = {"BLB": [], "BL": []}
+    for line in cells.splitlines():
+        fields = line.split()
+        if len(fields) < 5 or not fields[0].upper().startswith("X") or "sg13_lv_nmos" not in fields:
+            continue
+        drain, gate, source = (field.upper() for field in fields[1:4])
+        for node, other in (("BL", "BLB"), ("BLB", "BL")):
+            if gate == other and node in (drain, source) and "TAIL_N" in (drain, source):
+                found[other].append(fields[0].lower())
+    if len(found["BLB"]) != 1 or len(found["BL"]) != 1:
+        raise MonteCarloError(f"the netlist holds {len(found['BLB'])} MN1 and {len(found['BL'])} MN2 devices, not one each")
+    return found["BLB"][0], found["BL"][0]
+
+
 def pair_shift(seed, cells, folder):
-    """Threshold shift MN1 - MN2 (mV) drawn in one sample of the schematic."""
+    """Threshold shift MN1 - MN2 (mV) drawn in one sample."""
+    first, other = latch_pair(cells)
     text = spice.deck(ROOT / "tests" / "cases" / "offset_probe.sp", cells, "tt", seed=seed)
     text = text.replace("\n.control\nop\n", "\n.control\nset probes = ( 0 )\nop\n", 1)
+    text = text.replace(".xmn1.", f".{first}.").replace(".xmn2.", f".{other}.")
     found = spice.run(text, folder / f"pair_{seed}")
     if len(found.get("delvto_first", [])) != 1 or len(found.get("delvto_other", [])) != 1:
         raise MonteCarloError(f"seed {seed}: the probe printed no single threshold shift of MN1 and MN2")
@@ -76,11 +94,11 @@ def extracted():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gulrow.mc", description="Offset Monte Carlo of the extracted cell.")
+    parser = argparse.ArgumentParser(prog="python3 -m gulrow.mc", description="Offset Monte Carlo of the extracted cell, with the threshold spread of MN1 - MN2 beside.")
     parser.add_argument("--runs", type=int, default=40)
     parser.add_argument("--seed", type=int, default=0, help="draw; seeds are SEED * 10000 + 1 to + RUNS, as signoff's")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
-    parser.add_argument("--schematic", action="store_true", help="the schematic, with the threshold spread of MN1 - MN2 beside")
+    parser.add_argument("--schematic", action="store_true", help="the schematic netlist in place of the extracted one")
     args = parser.parse_args(argv)
     if args.runs < 2:
         parser.error("--runs must be 2 or more")
@@ -90,17 +108,15 @@ def main(argv=None):
     seeds = [abs(args.seed) % 100_000 * 10_000 + sample + 1 for sample in range(args.runs)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         samples = dict(pool.map(one, seeds, [cells] * len(seeds), [folder] * len(seeds)))
-        shifts = dict(pool.map(pair_shift, seeds, [cells] * len(seeds), [folder] * len(seeds))) if args.schematic else {}
-    result = summarise(samples)
+        shifts = dict(pool.map(pair_shift, seeds, [cells] * len(seeds), [folder] * len(seeds)))
     print(f"command = make mc RUNS={args.runs} SEED={args.seed}" + " SCHEMATIC=1" * args.schematic)
+    print(f"pair_sigma_mv = {statistics.stdev(shifts.values()):.3f}")
+    result = summarise(samples)
     print(f"runs = {result['runs']}")
     print(f"mean_mv = {result['mean']:.3f}")
     print(f"sigma_mv = {result['sigma']:.3f}")
     print(f"offset_mv = {result['figure']:.3f}")
-    if shifts:
-        spread = statistics.stdev(shifts.values())
-        print(f"pair_sigma_mv = {spread:.3f}")
-        print(f"ratio = {result['sigma'] / spread:.3f}")
+    print(f"ratio = {result['sigma'] / statistics.stdev(shifts.values()):.3f}")
     verdict = "within" if result["figure"] <= LIMIT else "over"
     print(f"abs(mean) + 3 sigma is {verdict} the {LIMIT:g} mV limit")
     return 0 if result["figure"] <= LIMIT else 1

@@ -56,3 +56,30 @@ def test_printed_offset_is_read_once():
         mc.offset_of(spice.parse("offset_mv = 1\noffset_mv = 2\n"), "run")
     with pytest.raises(spice.SpiceError, match="unreadable"):
         mc.offset_of(spice.parse("offset_mv = -4.5mV\n"), "run")
+
+
+# ------------------------------------------------------------------------------
+# Latch pair in a netlist
+# ------------------------------------------------------------------------------
+
+EXTRACTED = """X1 tail_n BLB BL VSS sg13_lv_nmos w=1.5u l=0.18u
+X4 BL VSS tail_n VSS sg13_lv_nmos w=1.5u l=0.18u
+X15 BLB BL tail_n VSS sg13_lv_nmos w=1.5u l=0.18u
+X2 VSS BL Q_N VSS sg13_lv_nmos w=0.15u l=0.13u
+"""
+
+
+def test_latch_pair_of_the_schematic():
+    cells = (mc.ROOT / "netlist" / "sense_amp.spice").read_text()
+    assert mc.latch_pair(cells) == ("xmn1", "xmn2")
+
+
+def test_latch_pair_with_drain_and_source_exchanged():
+    assert mc.latch_pair(EXTRACTED) == ("x1", "x15")
+
+
+@pytest.mark.parametrize("cells", ["", EXTRACTED.replace("X15 BLB BL", "X15 BLB VSS"),
+                                   EXTRACTED + "X16 BL BLB tail_n VSS sg13_lv_nmos w=1.5u l=0.18u\n"])
+def test_latch_pair_missing_or_doubled_fails(cells):
+    with pytest.raises(mc.MonteCarloError):
+        mc.latch_pair(cells)
