@@ -49,8 +49,6 @@ vblb blb_src 0 pwl(0 {vdd} {t_split} {vdd} {t_split+e_split} {vdd-blb_drop} {t_b
 cbl  bl_src  0 25f
 cblb blb_src 0 25f
 vsel sel_n 0 pwl(0 0 {t_sel} 0 {t_sel+e_sel} {vdd} {t_on} {vdd} {t_on+e_sel} 0)
-xmux_bl  bl_src  sel_n bl_mux  vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
-xmux_blb blb_src sel_n blb_mux vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
 vin_bl  bl_mux  bl  0
 vin_blb blb_mux blb 0
 
@@ -66,6 +64,11 @@ vpin_saen saen_drv sae_n 0
 
 xdut bl blb pre_n sae sae_n q q_n vdd_cell vss_cell sense_amp
 vvss vss_cell 0 0
+
+* The mux follows the cell, because mismatch is drawn in instance order, so
+* that mux_mm=1 adds the mux's own draws and leaves the cell's sample as it is.
+xmux_bl  bl_src  sel_n bl_mux  vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
+xmux_blb blb_src sel_n blb_mux vdd_drv sg13_lv_pmos w=1u l=0.13u ng=1 mm_ok={mux_mm}
 cq  q   q_load  {cload}
 cqn q_n qn_load {cload}
 vq  q_load  0 0

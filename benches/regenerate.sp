@@ -6,16 +6,20 @@ Regeneration bench of sense_amp
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* Data 1 with two small splits a decade apart. Q must reach 0.8 VDD; the
-* difference of the two times over ln 10 is the latch's time constant, and the
-* split that would reach 0.8 VDD exactly at the decision time (1 ns after SAE)
-* is the half-width of the window in which a search trial does not count.
+* Data 1 with two small splits a decade apart. A search trial counts once Q is
+* above 0.8 VDD and Q_N below 0.2 VDD, so each trial's settling time is the
+* later of Q's last rise through 0.8 VDD and Q_N's last fall through 0.2 VDD
+* (none if Q_N never reaches 0.2 VDD). The two times give the latch's time
+* constant, and extrapolated to the decision time (1 ns after SAE) the split
+* below which a trial would not count. The splits are taken from centre, the
+* cell's own crossing, which is 0 V for the mirror-symmetric schematic; an
+* extracted cell needs its nominal offset there.
 
-.param vdd=1.2 cload=20f split=1e-3
-.param far=1e-3 near=1e-4
+.param vdd=1.2 cload=20f split=1e-3 centre=0
+.param far=1e-4 near=1e-5
 .include readpath.inc
 
-x1 readpath blb_drop={split}
+x1 readpath bl_drop={max(-centre-split, 0)} blb_drop={max(centre+split, 0)}
 vk_far  k_far  0 {far}
 vk_near k_near 0 {near}
 
@@ -29,6 +33,8 @@ let value = v(k_vdd) / 2
 set half = "$&value"
 let value = 0.8 * v(k_vdd)
 set high = "$&value"
+let value = 0.2 * v(k_vdd)
+set low = "$&value"
 let value = v(k_far)
 set far = "$&value"
 let value = v(k_near)
@@ -37,10 +43,15 @@ set times = ( )
 foreach split $far $near
   alterparam split = $split
   reset
-  tran 1p 3.5n
+  tran 1p 4n
   meas tran sae_at when v(x1.sae)=$half rise=1
-  meas tran up_at when v(x1.q)=$high rise=1
-  let value = up_at - sae_at
+  meas tran up_at when v(x1.q)=$high rise=last
+  meas tran peak max v(x1.q_n) from=$&sae_at to=4n
+  let down_at = sae_at
+  if peak gt $low
+    meas tran down_at when v(x1.q_n)=$low fall=last
+  end
+  let value = max(up_at, down_at) - sae_at
   set times = ( $times "$&value" )
 end
 let tau = ($times[2] - $times[1]) / ln($far / $near)

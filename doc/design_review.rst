@@ -38,8 +38,12 @@ The findings are listed below with the test or run that shows each one fixed.
        move the offset by less than 1 mV, the mux current is under 1 uA before
        the tail current reaches 1 uA, and the Monte Carlo with the mux at
        mm_ok 0 and 1 agrees within sampling noise.
-     - open; the delay part is recorded in doc/sense_amp_bench.rst,
-       section 3 (at most 4.1 ps, mux current under 1 uA)
+     - open at ss; the delay part is recorded in doc/sense_amp_bench.rst,
+       section 3 (at most 4.1 ps, mux current under 1 uA), and the offset
+       part in doc/sense_amp_offset.rst, section 5 (no sample moves by more
+       than one 0.195 mV grid step at tt and ff, and the mux at mm_ok 1 gives
+       a sigma of 10.71 against 10.52 mV), while at ss every search prints
+       999
    * - DR-3
      - The energy bench let an uncounted bitline source restore the node that
        fell, and a source that held its split would fail a good cell.
@@ -69,7 +73,10 @@ The findings are listed below with the test or run that shows each one fixed.
        which read as met.
      - The planted fault decision_swapped fails spec:supply_step at every
        corner, and the bench is run once at ss with the falling step.
-     - open
+     - open; the fault prints 999 at all five corners and the ss falling
+       step runs in every CI run, but signoff cannot count the fault as
+       caught while the clean row fails at ss
+       (doc/sense_amp_offset.rst, sections 4 and 5)
    * - DR-7
      - The planned CI run took 79 to 110 minutes on 2 cores.
      - ``.ci/run`` timed once under ``taskset -c 0,1``, with the time of each
@@ -86,7 +93,8 @@ The findings are listed below with the test or run that shows each one fixed.
      - The offset budget left out width and length mismatch and the scatter
        of a 40-sample sigma.
      - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
-     - open
+     - open; ``make mc RUNS=40 SEED=0`` gives 36.291 mV
+       (doc/sense_amp_offset.rst, section 2)
    * - DR-10
      - Energy counted the whole dissipation of the bench inverters that drive
        the control pins.
@@ -101,18 +109,21 @@ The findings are listed below with the test or run that shows each one fixed.
      - For one mismatch sample, the decision at nine splits around its offset
        changes exactly once, and the drawn threshold of one latch NMOS is
        equal at the first and the last trial.
-     - open
+     - closed by
+       tests/test_offset_bench.py::test_sample_is_kept_across_trials
    * - DR-12
      - With Q and Q_N exchanged the search still bracketed and found the true
        crossing.
      - decision_swapped fails spec:supply_step at every corner, with 999
        printed.
-     - open
+     - closed by tests/test_offset_bench.py::test_swapped_decision_prints_999
+       and the fault run of ``signoff run signoff/sense_amp.toml``, which
+       prints 999 at all five corners
    * - DR-13
      - A trial whose latch never fired, or whose nodes both fell, was still
        counted.
      - An offset run with SAE held low prints 999.
-     - open
+     - closed by tests/test_offset_bench.py::test_sae_held_low_prints_999
    * - DR-14
      - Delay was timed even when the output that must stay low also crossed
        0.5 VDD.

@@ -48,6 +48,17 @@ def test_sample_is_kept_across_trials(tmp_path):
     assert probed["delvto_first"][0] != 0.0
 
 
+def test_mux_mismatch_keeps_the_cell_sample(tmp_path):
+    """mux_mm=1 draws the mux's mismatch after the cell's, so the latch pair keeps its draw."""
+    drawn = []
+    for mux in (0, 1):
+        text = spice.deck(CASES / "offset_probe.sp", schematic(), params={"mux_mm": mux}, seed=SEED)
+        text = text.replace("\n.control\nop\n", "\n.control\nset probes = ( 0.01 )\nop\n")
+        found = spice.run(text, tmp_path / f"mux_{mux}")
+        drawn.append((found["delvto_first"], found["delvto_other"]))
+    assert drawn[0] == drawn[1] and drawn[0][0] != drawn[0][1]
+
+
 def test_nominal_offset_is_small(tmp_path):
     found = spice.run(spice.deck(BENCHES / "offset.sp", schematic()), tmp_path)
     assert abs(found["offset_mv"][0]) < 0.5

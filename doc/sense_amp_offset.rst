@@ -1,0 +1,267 @@
+===============================================
+Sense Amplifier Offset and Supply-Step Benches
+===============================================
+
+1. Benches
+==========
+
+benches/offset.sp finds the input offset of one mismatch sample by bisection
+inside one ngspice run, so that every trial sees the same drawn devices. The
+read path is the one of the sense bench (benches/readpath.inc), with the split
+BL - BLB applied as a drop of the lower bitline. benches/search.ctl holds the
+search, which the supply-step bench shares.
+
+The search runs as follows.
+
+1. Both ends of the bracket are tried first. The trial at -200 mV must decide
+   0 and the trial at +199.93 mV must decide 1.
+2. Eleven bisection steps follow, so the offset is found on a grid of
+   0.195 mV.
+3. Each trial reads v(Q) and v(Q_N) 1 ns after SAE crosses 0.5 VDD. It counts
+   only when one output is above 0.8 and the other below 0.2 of the cell's
+   supply at that time.
+4. If an end decides the wrong way, or any trial does not count, the bench
+   prints 999 in place of the offset.
+
+The bracket, the flags and the trial count are control variables, which
+outlive each analysis. benches/supply_step.sp runs the same search three
+times in one run, without a step and with a 100 mV step of 100 ps edge
+centred on SAE 50%, rising and then falling, and prints shift_mv for each
+direction with the three offsets beside it. A shift is 999 when either of its
+searches failed.
+
+The read mux of the bench is drawn after the cell and carries mm_ok=0 unless
+the parameter mux_mm is set to 1. Because the kit draws mismatch in instance
+order, the cell keeps its sample when the mux's own mismatch is switched on
+(tests/test_offset_bench.py::test_mux_mismatch_keeps_the_cell_sample).
+
+2. Offset after extraction
+==========================
+
+The offset row is judged on 40 mismatch samples of the extracted cell at tt.
+The table below gives the figures of the CI run of
+``signoff run signoff/sense_amp.toml`` and of the second computation by
+``make mc RUNS=40 SEED=0``, which draws the same 40 seeds through the
+project's own runner and summary (gulrow/mc.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Mean (mV)
+     - Sigma (mV)
+     - abs(mean) + 3 sigma (mV)
+   * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt
+     - -4.72
+     - 10.52
+     - 36.29
+   * - ``make mc RUNS=40 SEED=0``
+     - -4.722
+     - 10.523
+     - 36.291
+
+The row is met against its limit of 50 mV. The two computations agree to the
+printed digit. The design target of Gulrow Architecture, section 3.2 (36 mV
+with at most 3 mV of mean) is missed by 0.3 mV in the figure and by 1.7 mV in
+the mean. The mean comes from the unequal coupling of BL and BLB to TAIL_N and
+SAE_N after extraction (doc/sense_amp_layout.rst, section 5), because the
+schematic alone has a nominal offset under 0.5 mV
+(tests/test_offset_bench.py::test_nominal_offset_is_small).
+
+``make mc`` also prints the spread of the threshold shift of MN1 against MN2
+(delvto of the kit's inner device), drawn in the same 40 samples. It is
+10.13 mV, so the offset sigma is 1.04 times the threshold spread of the latch
+NMOS pair. The budget of Gulrow Architecture, section 3.2 expected 1.22 (12.9
+against 10.6 mV), with 5.4 mV from the current factor of the pair taken at
+0.8 V of overdrive and 4.3 mV from the PMOS. In this cell the decision is
+taken while both nodes are still near VDD and the tail has only just turned
+on, so the NMOS pair works at a small overdrive, where its current-factor
+mismatch counts little, and the latch PMOS devices are still off. The other
+contributors therefore add about 2.9 mV in quadrature (10.52 squared less
+10.13 squared), and the pair's threshold is almost the whole offset.
+
+A mismatch search costs 13 transients. The spec group of the CI run, with the
+40 offset samples and the supply-step searches at five corners, took 81 s on
+8 cores.
+
+3. Supply step
+==============
+
+The table below gives the shifts of the CI run of
+``signoff run signoff/sense_amp.toml`` on the extracted cell, with the
+nominal sample at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Corner
+     - shift_mv, rising step
+     - shift_mv, falling step
+   * - tt
+     - -0.195
+     - 0.391
+   * - ss
+     - 999
+     - 999
+   * - ff
+     - -0.391
+     - 0.391
+   * - sf
+     - -0.391
+     - 0.391
+   * - fs
+     - -0.195
+     - 0.391
+
+At tt, ff, sf and fs the step moves the offset by one or two steps of the
+search grid (0.195 mV), against a limit of 10 mV. At ss every search prints
+999, so the row is unmet and stays in signoff/pending. The cause is the
+metastable window of section 4, not the step, because the search without a
+step fails at ss too.
+
+4. Metastable window
+====================
+
+benches/regenerate.sp measures how long the cell takes to reach a counted
+decision for a split close to its crossing. For splits of 100 uV and 10 uV
+it takes the later of Q rising through 0.8 VDD and Q_N falling back through
+0.2 VDD, derives the time constant from the two times, and extrapolates to
+the split (window_uv) at which the decision would just count 1 ns after SAE.
+A trial closer to the crossing than the window does not count.
+tests/test_regenerate_bench.py holds the extrapolation to the printed times
+and holds the window at ss against single decisions at a third of it and at
+three times it, in both signs.
+
+The table below gives the window of the schematic, from benches/regenerate.sp
+run at each corner through gulrow.sizing.common.run_all (the
+mirror-symmetric schematic crosses at 0 mV, so the splits are taken from
+there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 100 uV settles (ps)
+     - 10 uV settles (ps)
+     - Time constant (ps)
+     - Window (uV)
+   * - tt
+     - 619
+     - 817
+     - 86
+     - 1.2
+   * - ss
+     - 1058
+     - 1404
+     - 150
+     - 147
+   * - ff
+     - 405
+     - 526
+     - 53
+     - 0.001
+
+The last part of the settling is the losing output, which the common-mode
+fall of both nodes lifts and the narrow output NMOS (0.15 um) pulls back
+below 0.2 VDD. The eleven bisection trials lie in intervals of 400 mV down
+to 0.39 mV, so a search meets the window with a chance of about 10 times the
+window in mV. At tt this is about 1.2% a search, so a set of 40 samples holds
+a failed search about one time in three. The 40 seeds of sign-off hold none
+on the extracted cell, but one of the same 40 seeds failed on the schematic
+(``make mc RUNS=40 SEED=0 SCHEMATIC=1``, seed 33, last trial with Q at
+0.28 V) and one failed with a 100 ps SAE edge (section 5). At ss the window
+is larger than the last bisection steps, so every search fails there.
+
+The window is therefore a design figure of the cell, and the sizing flow
+(doc/sizing.rst) reports it beside delay and energy for every device it
+sweeps. A change of sizes must keep the 40 seeds of sign-off free of failed
+searches, and this is checked by the CI run itself.
+
+5. Runs for the review findings
+===============================
+
+The runs below show the state of the findings of doc/design_review.rst that
+concern these benches. Each names its command, and the figures are for the
+extracted cell unless the command says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Finding
+     - Command
+     - Result
+   * - DR-2 (offset)
+     - ``signoff sim signoff/sense_amp.toml offset --corner C --at e_sae=E``
+       for C in tt, ff and ss and E in 20p, 50p and 100p (40 samples each)
+     - At tt the 3-sigma bounds are -36.29 and 26.85 mV with both 20 ps and
+       50 ps edges, the same to every digit, so no sample moved by a grid
+       step. With 100 ps one sample printed 999 (section 4). At ff the
+       bounds agree to every digit at 20 and 50 ps, and at 100 ps the
+       highest sample moved by one grid step (18.42 to 18.61 mV). At ss
+       every search printed 999 at every edge, so the offset part of DR-2
+       cannot be shown there and stays open.
+   * - DR-2 (mux)
+     - ``signoff sim signoff/sense_amp.toml offset --corner tt --at mux_mm=1``
+     - Sigma 10.71 mV against 10.52 mV on the same cell samples, within
+       the sampling scatter of a 40-sample sigma (about 11%). See the table
+       below.
+   * - DR-6
+     - ``signoff run signoff/sense_amp.toml`` (fault decision_swapped and
+       the ss supply-step run)
+     - The fault prints 999 at all five corners. Signoff does not count it
+       as caught, because the clean row already fails at ss, so the fault
+       stays pending. The falling step at ss is run in every CI run and
+       prints 999 (section 4).
+   * - DR-9
+     - ``make mc RUNS=40 SEED=0``
+     - 36.291 mV, against the design target of 36 mV. The 1000-sample run
+       is recorded in doc/sizing.rst for the final sizes.
+   * - DR-11
+     - tests/test_offset_bench.py::test_sample_is_kept_across_trials
+     - For one sample the decision at nine splits 1 mV apart around its
+       offset changes exactly once, and the drawn threshold of MN1 is equal
+       before the first and after the last trial.
+   * - DR-12
+     - tests/test_offset_bench.py::test_swapped_decision_prints_999 and
+       the fault decision_swapped
+     - With Q and Q_N exchanged the ends decide the wrong way and the bench
+       prints 999, at every corner in the fault run.
+   * - DR-13
+     - tests/test_offset_bench.py::test_sae_held_low_prints_999
+     - With SAE held low no trial counts and the bench prints 999.
+
+The run with the read mux's mismatch switched on draws the same cell samples
+(section 1), so the two rows below differ only by the mux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run at tt, 40 samples
+     - 3-sigma bounds (mV)
+     - Sigma (mV)
+   * - mux with mm_ok 0 (CI run)
+     - -36.29 to 26.85
+     - 10.52
+   * - mux with mm_ok 1
+     - -36.96 to 27.27
+     - 10.71
+
+The mux's own mismatch adds about 2 mV in quadrature (10.71 squared less
+10.52 squared), through the unequal charge that the two mux devices release
+onto BL and BLB as they turn off. This belongs to the Release 2 column mux,
+whose devices will carry mm_ok=1 in the array.
+
+6. Faults
+=========
+
+latch_nmos_skew draws MN1 0.4 um long against 0.18 um for MN2, taking the
+extra length from the centre tail diffusion so that every other device keeps
+its place. In the CI run the 40 samples give 3-sigma bounds of -1083.8 and
+1428.4 mV, because the skew moves part of the samples beyond the bracket and
+their searches print 999, which the summary keeps, so spec:offset fails.
+decision_swapped is described under DR-6 and DR-12 above.
