@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test signoff mc clean
+.PHONY: all setup netlist test signoff mc sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -52,6 +52,9 @@ RUNS ?= 40
 SEED ?= 0
 mc: all
 	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED) $(if $(SCHEMATIC),--schematic)
+
+sizing: all
+	$(PYTHON) -m gulrow.sizing
 
 clean:
 	rm -rf build

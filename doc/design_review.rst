@@ -57,7 +57,9 @@ The findings are listed below with the test or run that shows each one fixed.
        the 80 fJ limit.
      - The sizing-flow energy sweep at ff prints the budget table of Gulrow
        Architecture, section 3.2, beside the simulated figure.
-     - open
+     - closed by the energy budget of ``make sizing``
+       (doc/sizing.rst, section 6): 80.9 fJ by hand against 79.04 fJ on the
+       schematic, load 34.82 fJ against 34.9 fJ
    * - DR-5
      - The 0.48 um grid broke Cnt.f, the rows held more gates than fit, and a
        ring shared across the cell boundary left the 6.72 um frame.
@@ -88,13 +90,15 @@ The findings are listed below with the test or run that shows each one fixed.
      - pytest cases for the SNM, including curves fed in the other order,
        which must swap the lobes, and the noise-source simulation at one
        point.
-     - open
+     - closed by tests/test_snm.py and the noise-loop run of
+       ``make sizing`` (doc/sizing.rst, section 2): flip at 452.24 mV
+       against an SNM of 452.41 mV
    * - DR-9
      - The offset budget left out width and length mismatch and the scatter
        of a 40-sample sigma.
      - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
-     - open; ``make mc RUNS=40 SEED=0`` gives 36.291 mV
-       (doc/sense_amp_offset.rst, section 2)
+     - open; ``make mc RUNS=1000 SEED=0`` gives 40.65 mV with no failed
+       search (doc/sizing.rst, section 8)
    * - DR-10
      - Energy counted the whole dissipation of the bench inverters that drive
        the control pins.

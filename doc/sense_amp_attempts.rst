@@ -148,3 +148,75 @@ Extraction adds 12 fJ, of which 7.5 fJ are on the control pins, whose wiring
 is 1.85 fF (SAE), 1.63 fF (PRE_N) and 1.10 fF (SAE_N) in the extraction of
 ``signoff run signoff/sense_amp.toml``. The three control lines must cross
 the whole cell on Metal3, so that neighbouring cells share them.
+
+6. Attempt 4, the sizing flow
+=============================
+
+The sweeps of ``make sizing`` (doc/sizing.rst) show the trade of delay at ss,
+energy at ff and the metastable window (doc/sense_amp_offset.rst, section 4)
+for each device on the schematic. The points that narrow the window most for
+the least energy were extracted and run as in section 1, with
+``signoff sim signoff/sense_amp.toml supply_step --corner ss`` and
+``offset --corner tt`` (40 samples) added. The table below gives the figures,
+each as a change from the sizes of attempt 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Change
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - Offset and supply step
+   * - access 0.4 to 1.2 um
+     - 287.3
+     - 86.8
+     - every supply-step search at ss prints 999
+   * - access 1.2 um, latch PMOS 1.0 um, output NMOS 0.3 um
+     - 294.1
+     - 88.5
+     - at ss the rising step gives -0.39 mV, the falling step 999
+   * - access 1.0 um, trio 0.2 um
+     - 287.0
+     - 85.9
+     - offset 36.19 mV, supply step at ss 999, bitline_fj 1.41 fJ at ss
+   * - access 0.4 to 1.0 um
+     - 287.2
+     - 86.5
+     - one of the 40 offset samples prints 999, so the offset row fails
+   * - access 1.6 um, output NMOS 0.3 um
+     - 289.9
+     - 88.3
+     - offset 36.00 mV, supply step at ss 999 (falling step)
+   * - access 1.2 um, latch PMOS 1.0 um, output NMOS 0.3 um, tail 1.2 um
+     - 281.5
+     - 89.6
+     - offset 35.11 mV (300 samples: 39.16 mV, no failed search), supply
+       step at ss 999 (falling step)
+   * - latch NMOS 1.75 um
+     - 291.0
+     - 88.4
+     - DRC fails, and offset samples print 999
+   * - latch NMOS 0.20 um long
+     - 292.1
+     - 86.5
+     - DRC fails (off the 0.56 um placement grid), and offset samples print
+       999
+
+No point lowers the energy below the 85.6 fJ of attempt 3, and every point
+that narrows the window raises it. The window closes only when the losing
+output settles sooner, and the levers that do this (a wider access device,
+latch PMOS or output NMOS) all add charge to the sense nodes or the control
+pins. ``make mc RUNS=1000 SEED=0`` on the sizes of attempt 3 showed 33 of
+1000 searches at 999 (3.3%), so the offset row passed in CI only because its
+40 seeds missed the window, and the fourth line shows a small change of sizes
+putting one of them inside it.
+
+The sizes of the sixth line are taken for the cell. They cost 4.0 fJ at ff
+against attempt 3, gain 5.8 ps of delay margin at ss, and move the window at
+tt on the schematic from 1.2 uV to 0.005 uV, so that 300 samples hold no
+failed search. The energy row is out of reach in this topology and area
+after four attempts: the 20 fF load takes 34.8 fJ, the extracted control
+pins about 14 fJ, and the cell's own nodes at least 36 fJ at the smallest
+sizes that meet the delay row. It stays in signoff/pending as unmet, with
+89.6 fJ for the cell and 85.6 fJ as the best figure of any attempt.

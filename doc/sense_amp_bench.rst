@@ -72,53 +72,52 @@ ones of Gulrow Architecture, section 3.4, with the windows below.
 2. Results after extraction
 ===========================
 
-The figures below come from ``signoff sim signoff/sense_amp.toml sense`` on
-the extracted cell (Magic, capacitance only), with the sizes of
-gulrow/blocks/sense_amp.toml. The table gives the worst of the two data values
-at each corner, and static current at 27 C. The CI run of ``signoff run
-signoff/sense_amp.toml`` reports the same worst figures (287.3 ps at ss,
-85.6 fJ at ff and 3.34 nA at ff).
+The figures below come from the CI run of ``signoff run
+signoff/sense_amp.toml`` on the extracted cell (Magic, capacitance only),
+with the sizes chosen by the sizing flow (doc/sizing.rst, section 5). The
+table gives the worst of the two data values at each corner, and static
+current at 27 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 25 25 25 25
 
    * - Corner
      - delay_ps (limit 300)
      - energy_fj (limit 80)
      - static_na at 27 C (limit 50)
-     - bitline_fj
    * - tt
-     - 174.4
-     - 69.7
-     - 0.43
-     - -0.03
+     - 171.5
+     - 73.0
+     - 0.46
    * - ss
-     - 287.3
-     - 56.2
+     - 281.5
+     - 58.8
      - 0.04
-     - 0.81
    * - ff
-     - 113.1
-     - 85.6
-     - 3.34
-     - -0.72
+     - 111.4
+     - 89.6
+     - 3.56
    * - sf
-     - 172.1
-     - 69.6
-     - 0.50
-     - -0.10
+     - 168.0
+     - 72.9
+     - 0.57
    * - fs
-     - 177.6
-     - 69.8
-     - 0.74
-     - 0.04
+     - 175.8
+     - 73.1
+     - 0.76
 
 Delay and static current are met at every corner. Energy is not met at ff,
-where it is 85.6 fJ against 80 fJ, and stays open in signoff/pending. The
-attempts made are recorded in doc/sense_amp_attempts.rst. The two data
-values differ by 4 to 7 ps in delay, which comes from the unequal coupling of
-BL and BLB after extraction (doc/sense_amp_layout.rst, section 5).
+where it is 89.6 fJ against 80 fJ, and stays open in signoff/pending. The
+attempts made are recorded in doc/sense_amp_attempts.rst, whose attempt 3
+reached 85.6 fJ with sizes that left too wide a metastable window. With the
+chosen sizes ``signoff sim signoff/sense_amp.toml sense`` gives bitline_fj of
+0.97 fJ at ss and -0.77 fJ at ff. The two data values differ by 6 to 7 ps in
+delay, which comes from the unequal coupling of BL and BLB after extraction
+(doc/sense_amp_layout.rst, section 5).
+
+The runs of section 3 were made on the sizes of attempt 3 and were not
+repeated on the chosen sizes.
 
 3. Runs for the review findings
 ===============================

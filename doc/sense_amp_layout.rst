@@ -132,15 +132,15 @@ account for in the mean offset.
      - 0.091
    * - SAE_N
      - 0.125
-     - 0.171
-     - 0.046
+     - 0.172
+     - 0.047
    * - SAE
      - 0.031
      - 0.030
      - 0.001
    * - VSS
-     - 0.593
-     - 0.608
+     - 0.583
+     - 0.598
      - 0.015
 
 Other crossings were drawn and extracted on the way to this one. The charge

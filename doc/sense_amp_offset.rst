@@ -53,37 +53,45 @@ project's own runner and summary (gulrow/mc.py).
      - Sigma (mV)
      - abs(mean) + 3 sigma (mV)
    * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt
-     - -4.72
-     - 10.52
-     - 36.29
+     - -4.32
+     - 10.26
+     - 35.11
    * - ``make mc RUNS=40 SEED=0``
-     - -4.722
-     - 10.523
-     - 36.291
+     - -4.316
+     - 10.264
+     - 35.109
+   * - ``make mc RUNS=1000 SEED=0``
+     - -7.214
+     - 11.145
+     - 40.650
 
-The row is met against its limit of 50 mV. The two computations agree to the
-printed digit. The design target of Gulrow Architecture, section 3.2 (36 mV
-with at most 3 mV of mean) is missed by 0.3 mV in the figure and by 1.7 mV in
-the mean. The mean comes from the unequal coupling of BL and BLB to TAIL_N and
+The figures are those of the sizes chosen by the sizing flow
+(doc/sizing.rst, section 5). The row is met against its limit of 50 mV, and
+the two computations of the 40 samples agree to the printed digit. The
+1000-sample run holds no failed search and shows that the design target of
+Gulrow Architecture, section 3.2 (36 mV with at most 3 mV of mean) is not
+met, by 4.7 mV in the figure and 4.2 mV in the mean. The mean comes from the unequal coupling of BL and BLB to TAIL_N and
 SAE_N after extraction (doc/sense_amp_layout.rst, section 5), because the
 schematic alone has a nominal offset under 0.5 mV
 (tests/test_offset_bench.py::test_nominal_offset_is_small).
 
 ``make mc`` also prints the spread of the threshold shift of MN1 against MN2
-(delvto of the kit's inner device), drawn in the same 40 samples. It is
-10.13 mV, so the offset sigma is 1.04 times the threshold spread of the latch
+(delvto of the kit's inner device), drawn in the same samples. It is
+10.13 mV over the 40 samples and 10.80 mV over the 1000, so the offset sigma
+is 1.01 and 1.03 times the threshold spread of the latch
 NMOS pair. The budget of Gulrow Architecture, section 3.2 expected 1.22 (12.9
 against 10.6 mV), with 5.4 mV from the current factor of the pair taken at
 0.8 V of overdrive and 4.3 mV from the PMOS. In this cell the decision is
 taken while both nodes are still near VDD and the tail has only just turned
 on, so the NMOS pair works at a small overdrive, where its current-factor
 mismatch counts little, and the latch PMOS devices are still off. The other
-contributors therefore add about 2.9 mV in quadrature (10.52 squared less
-10.13 squared), and the pair's threshold is almost the whole offset.
+contributors therefore add about 2.8 mV in quadrature over the 1000
+samples (11.15 squared less 10.80 squared), and the pair's threshold is almost the whole offset.
 
 A mismatch search costs 13 transients. The spec group of the CI run, with the
-40 offset samples and the supply-step searches at five corners, took 81 s on
-8 cores.
+40 offset samples and the supply-step searches at five corners, took 97 s on
+8 cores, and ``make mc RUNS=1000`` took 17 minutes on 8 cores (135 core
+minutes, about 0.6 core seconds a transient).
 
 3. Supply step
 ==============
@@ -109,17 +117,17 @@ nominal sample at each corner.
      - -0.391
      - 0.391
    * - sf
-     - -0.391
+     - -0.195
      - 0.391
    * - fs
      - -0.195
      - 0.391
 
 At tt, ff, sf and fs the step moves the offset by one or two steps of the
-search grid (0.195 mV), against a limit of 10 mV. At ss every search prints
-999, so the row is unmet and stays in signoff/pending. The cause is the
-metastable window of section 4, not the step, because the search without a
-step fails at ss too.
+search grid (0.195 mV), against a limit of 10 mV. At ss the search with the
+falling step prints 999, so the row is unmet and stays in signoff/pending.
+With the sizes of attempt 3 every search at ss failed, the one without a step
+too. The cause is the metastable window of section 4, not the step.
 
 4. Metastable window
 ====================
@@ -134,10 +142,10 @@ tests/test_regenerate_bench.py holds the extrapolation to the printed times
 and holds the window at ss against single decisions at a third of it and at
 three times it, in both signs.
 
-The table below gives the window of the schematic, from benches/regenerate.sp
-run at each corner through gulrow.sizing.common.run_all (the
-mirror-symmetric schematic crosses at 0 mV, so the splits are taken from
-there).
+The table below gives the window of the schematic with the sizes of attempt 3
+(doc/sense_amp_attempts.rst), from benches/regenerate.sp run at each corner
+through gulrow.sizing.common.run_all (the mirror-symmetric schematic crosses
+at 0 mV, so the splits are taken from there).
 
 .. list-table::
    :header-rows: 1
@@ -175,17 +183,22 @@ on the extracted cell, but one of the same 40 seeds failed on the schematic
 0.28 V) and one failed with a 100 ps SAE edge (section 5). At ss the window
 is larger than the last bisection steps, so every search fails there.
 
-The window is therefore a design figure of the cell, and the sizing flow
-(doc/sizing.rst) reports it beside delay and energy for every device it
-sweeps. A change of sizes must keep the 40 seeds of sign-off free of failed
-searches, and this is checked by the CI run itself.
+On the cell with those sizes, ``make mc RUNS=1000 SEED=0`` found 33 of 1000
+searches at 999 (3.3%). The window is therefore a design figure of the cell,
+and the sizing flow (doc/sizing.rst) reports it beside delay and energy for
+every device it sweeps. The chosen sizes bring the window on the schematic
+to 0.005 uV at tt and 10.9 uV at ss, and 1000 samples of the extracted cell
+hold no failed search. At ss the window still exceeds what the last trials
+of a search avoid, so the falling-step search fails there.
 
 5. Runs for the review findings
 ===============================
 
 The runs below show the state of the findings of doc/design_review.rst that
 concern these benches. Each names its command, and the figures are for the
-extracted cell unless the command says otherwise.
+extracted cell unless the command says otherwise. The runs for DR-2 were made
+on the sizes of attempt 3, before the sizing flow changed the cell, and were
+not repeated on the chosen sizes.
 
 .. list-table::
    :header-rows: 1
@@ -217,9 +230,9 @@ extracted cell unless the command says otherwise.
        stays pending. The falling step at ss is run in every CI run and
        prints 999 (section 4).
    * - DR-9
-     - ``make mc RUNS=40 SEED=0``
-     - 36.291 mV, against the design target of 36 mV. The 1000-sample run
-       is recorded in doc/sizing.rst for the final sizes.
+     - ``make mc RUNS=1000 SEED=0``
+     - 40.65 mV for the chosen sizes, over the design target of 36 mV, so
+       DR-9 stays open.
    * - DR-11
      - tests/test_offset_bench.py::test_sample_is_kept_across_trials
      - For one sample the decision at nine splits 1 mV apart around its
@@ -261,7 +274,7 @@ whose devices will carry mm_ok=1 in the array.
 
 latch_nmos_skew draws MN1 0.4 um long against 0.18 um for MN2, taking the
 extra length from the centre tail diffusion so that every other device keeps
-its place. In the CI run the 40 samples give 3-sigma bounds of -1083.8 and
-1428.4 mV, because the skew moves part of the samples beyond the bracket and
+its place. In the CI run of the sizes of attempt 3 the 40 samples gave
+3-sigma bounds of -1083.8 and 1428.4 mV, because the skew moves part of the samples beyond the bracket and
 their searches print 999, which the summary keeps, so spec:offset fails.
 decision_swapped is described under DR-6 and DR-12 above.

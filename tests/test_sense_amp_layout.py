@@ -94,3 +94,25 @@ def test_wider_latch_still_builds(fresh):
 def test_kit_name_refused(params):
     with pytest.raises(KitError):
         sense_amp.build_design(params, kit="nokit")
+
+
+def test_nmos_row_clear_of_the_well(fresh):
+    """1.75 um latch NMOS stay NW_d clear of the well; 2.0 um would not and must be refused."""
+    for width, fits in ((1.75, True), (2.0, False)):
+        for name in ("MN1", "MN2"):
+            fresh["devices"][name]["w"] = width
+        if fits:
+            sense_amp.strips(fresh)
+        else:
+            with pytest.raises(ValueError, match="NW_d"):
+                sense_amp.strips(fresh)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the generator draws these latch NMOS sizes, but the kit DRC "
+                   "finds M1.b at 1.75 um wide and NW.c, pSD.e, Act.b and Cnt.g1 at 0.20 um long (doc/sizing.rst, section 7)")
+@pytest.mark.parametrize("key, value", [("w", 1.75), ("l", 0.20)])
+def test_latch_sizes_the_kit_drc_rejects_are_refused(fresh, key, value):
+    for name in ("MN1", "MN2"):
+        fresh["devices"][name][key] = value
+    with pytest.raises(ValueError):
+        sense_amp.build_design(fresh)

@@ -76,6 +76,14 @@ def strips(params):
     pmos_x = centre - BREAK / 2 - plength
     pmos.contacts = {1: pdiffs[1]["x0"] + r.Cnt_f + r.Cnt_a / 2}
 
+    # both rows clear of the well boundary
+    nmos_top = plan["nmos_y"] + max(d["h"] for d in ndiffs)
+    if nmos_top + r.NW_d > plan["well_y"] + 1e-9:
+        raise ValueError(f"floorplan: the NMOS row reaches {nmos_top:.3f} um, closer than NW_d to the well at "
+                         f"{plan['well_y']:.3f} um; the NMOS widths must stay under {plan['well_y'] - r.NW_d - plan['nmos_y']:.3f} um")
+    if plan["pmos_y"] - r.NW_c < plan["well_y"] - 1e-9:
+        raise ValueError(f"floorplan: pmos_y {plan['pmos_y']:.3f} um leaves less than NW_c inside the well at {plan['well_y']:.3f} um")
+
     # trio island as high as the comb and the n-well tie allow
     _, tdiffs, tlength = layout_strip(trio)
     widest = max(g.w for g in trio.gates)

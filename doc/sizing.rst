@@ -1,0 +1,315 @@
+==================================
+Sizing of the Latch Sense Amplifier
+==================================
+
+1. Flow
+=======
+
+``make sizing`` runs the sizing method of "Design of a Low Power Latch Based
+SRAM Sense Amplifier", section 3.3, on the schematic netlist of the cell, with
+one ngspice process a core and every run in a folder of its own. It has four
+parts, each a module of gulrow/sizing/, and writes CSV files, PNG plots and
+the report build/sizing/report.txt. The plots below are copies of those
+written by the run, kept in doc/sizing/ as small views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Part
+     - What it runs
+     - Time on 8 cores
+   * - latch
+     - DC transfer curves of the latch halves, butterfly and SNM at tt, ss
+       and ff, and the noise-source loop at tt
+     - 2 s
+   * - devices
+     - tail NMOS length and access PMOS width, each against delay at ss,
+       energy at ff and the metastable window at ss
+     - 23 s
+   * - stage
+     - output PMOS, output NMOS and trio widths, against the same figures
+     - 29 s
+   * - offset_area
+     - Pelgrom estimate and a 20-sample Monte Carlo for 16 latch NMOS sizes
+     - 309 s
+
+Every figure in this report comes from one run of ``make sizing`` on the
+sizes of gulrow/blocks/sense_amp.toml, unless it names another command. The
+sweeps move one device (or one matched group) at a time from those sizes,
+which are marked "toml" in each plot. The metastable window is the split
+below which an offset-search trial has not resolved 1 ns after SAE
+(doc/sense_amp_offset.rst, section 4).
+
+2. Latch inverter
+=================
+
+With the latch NMOS at 1.5 um by 0.18 um, the latch PMOS width was swept at
+0.13 um length from 0.75 um to 6 um at tt. The width whose switching threshold
+lies nearest VDD/2 is 3.375 um (0.599 V). The drawn width is 1.0 um, with a
+threshold of 0.532 V, because the PMOS width loads both sense nodes and the
+energy row is the tightest one.
+
+.. image:: sizing/vtc_family.png
+
+The static noise margin of each lobe of the butterfly of the two latch
+halves is given below for both widths. The halves are alike, so the lobes
+are equal at every corner. An off-centre threshold shrinks both lobes
+together, and the drawn width gives up 15 to 17 mV (about 3.5%) of margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Drawn 1.0 um, each lobe (mV)
+     - Centred 3.375 um, each lobe (mV)
+     - Supply and temperature
+   * - tt
+     - 452.4
+     - 467.8
+     - 1.2 V, 27 C
+   * - ss
+     - 404.8
+     - 421.6
+     - 1.08 V, 125 C
+   * - ff
+     - 486.6
+     - 499.6
+     - 1.32 V, -40 C
+
+.. image:: sizing/butterfly_tt_drawn.png
+
+The SNM is measured by gulrow/sizing/snm.py with the curves turned by 45
+degrees. tests/test_snm.py holds it to ideal step inverters with thresholds
+of 0.5 V and 0.7 V, whose lobes are worked out by hand, to the same curves fed
+in the other order, which swaps the lobes, to unequal lobes checked by a
+second method, and to missing and garbled curves, which must fail. The second
+simulation (benches/sizing/snm_noise.sp) closes the loop with two series
+noise sources and raises them until the latch flips. At tt with the drawn
+sizes the latch flips at 452.24 mV against an SNM of 452.41 mV, 0.17 mV
+apart.
+
+3. Tail and access devices
+==========================
+
+The tail length sets the current of the latch, so delay at ss rises by about
+6 ps and energy at ff by about 0.3 fJ for each 0.01 um above 0.13 um. The
+minimum length is kept. The access width costs about 0.24 fJ for each
+0.1 um and leaves the delay alone, while the window at ss falls from 83 uV at
+0.3 um to 6.4 uV at 1.6 um. It is the cheapest lever on the window, and
+1.2 um is taken (10.9 uV).
+
+.. image:: sizing/tail_l.png
+
+.. image:: sizing/access_w.png
+
+4. Output stage and trio
+========================
+
+The output PMOS sets the delay into the 20 fF load. Narrower devices save
+about 0.6 fJ for each 0.1 um but lose 17 to 34 ps, and below 0.8 um the delay
+margin at ss after extraction (about 28 ps is added) is gone. The window has
+its minimum near 0.8 to 1.0 um, because a wider PMOS lifts the losing output
+further while both nodes fall, and a narrower one slows the winning output.
+1.0 um is kept. The output NMOS pulls the losing output back below 0.2 VDD,
+and 0.3 um halves the window against 0.15 um for 1.4 fJ. The trio costs
+1.8 fJ for each 0.1 um. A narrower trio than 0.25 um leaves the node that fell
+short of VDD when the read mux turns on again at ss (bitline_fj 1.41 fJ at
+0.2 um after extraction, doc/sense_amp_attempts.rst, section 6), so 0.25 um
+is kept.
+
+.. image:: sizing/output_p_w.png
+
+.. image:: sizing/output_n_w.png
+
+.. image:: sizing/trio_w.png
+
+5. Chosen point
+===============
+
+The sweeps show that no single size brings the energy at ff within 80 fJ
+after extraction while the delay at ss holds, and that every size that
+narrows the window costs energy. The sizes of attempt 3, chosen for the
+lowest energy, left a window of 1.2 uV at tt, and ``make mc RUNS=1000 SEED=0``
+on that cell found 33 of 1000 offset searches at 999 (3.3%). The sign-off
+offset row then held only because its 40 seeds missed the window. The chosen
+point widens the access device, the latch PMOS, the output NMOS and the tail
+switch, which moves the window at tt from 1.2 uV to 0.005 uV and at ss from
+147 uV to 10.9 uV. The extracted runs of each candidate are recorded in
+doc/sense_amp_attempts.rst, section 6.
+
+The final sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN1, MN2 (and dummies)
+     - 1.5
+     - 0.18
+     - 1
+   * - MNT
+     - 1.2
+     - 0.13
+     - 2
+   * - MP1, MP2
+     - 1.0
+     - 0.13
+     - 1
+   * - MPH
+     - 1.2
+     - 0.13
+     - 2
+   * - MPP1, MPP2, MPE
+     - 0.25
+     - 0.13
+     - 1
+   * - MPQ, MPQN
+     - 1.0
+     - 0.13
+     - 1
+   * - MNQ, MNQN
+     - 0.3
+     - 0.13
+     - 1
+
+The cell with these sizes went through ``signoff run signoff/sense_amp.toml``
+again. DRC, LVS, extraction, area (39.984 um2) and pitch pass, delay at ss
+is 281.5 ps, the offset over the 40 sign-off samples is 35.11 mV, and the
+faults are caught except decision_swapped. Energy at ff is 89.6 fJ and the
+supply step at ss prints 999 for the falling step, so both rows stay in
+signoff/pending as unmet.
+
+6. Energy budget
+================
+
+The table below sets the energy budget of Gulrow Architecture, section 3.2
+beside the terms that the sense bench prints at ff for the chosen sizes, on
+the schematic (data 1, the worse of the two data values).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 30 22
+
+   * - Term of the budget
+     - Hand (fJ)
+     - Bench figure
+     - Bench (fJ)
+   * - Output that rises (20 fF load)
+     - 34.9
+     - load_fj
+     - 34.82
+   * - SAE, SAE_N and PRE_N gates
+     - 8.7
+     - pre_fj + sae_fj + saen_fj
+     - 9.44
+   * - Output net, node that fell, tail node, dip and crowbar
+     - 37.3
+     - cell_fj - load_fj
+     - 34.70
+   * - Read mux after it turns on
+     - none
+     - mux_fj
+     - 0.09
+   * - Total
+     - 80.9 (about 81)
+     - energy_fj
+     - 79.04
+
+The schematic is 1.9 fJ under the hand total. Extraction adds 10.6 fJ (89.6
+against 79.0 fJ), most of it on the control pins, whose Metal3 lines cross
+the whole cell.
+
+7. Offset against area
+======================
+
+Every latch NMOS size on a grid of W 1.0 to 1.75 um and L 0.13 to 0.28 um
+was drawn by the generator inside the frame and simulated with 20 mismatch
+samples (seeds 1 to 20) on the schematic at tt. The Pelgrom estimate follows
+the budget of Gulrow Architecture, section 3.2, with the latch PMOS at its
+drawn 1.0 um. Its width-and-length row gives 6.5 mV at the table's point
+where the plan has 2.5 mV, and no reading of the stated model reproduces
+that row, so the estimate is pessimistic by about 1.3 mV of sigma and
+tests/test_offset_area.py keeps that case as a listed miss.
+
+.. image:: sizing/offset_area.png
+
+The table below gives the sizes around the chosen one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 40
+
+   * - W by L (um)
+     - W L (um2)
+     - Pelgrom 3 sigma (mV)
+     - Monte Carlo, abs(mean) + 3 sigma (mV)
+   * - 1.25 by 0.18
+     - 0.225
+     - 45.7
+     - 36.4
+   * - 1.5 by 0.13
+     - 0.195
+     - 51.4
+     - 39.0
+   * - 1.5 by 0.18 (chosen)
+     - 0.270
+     - 42.7
+     - 33.3
+   * - 1.5 by 0.23
+     - 0.345
+     - 37.5
+     - 30.2
+   * - 1.75 by 0.18
+     - 0.315
+     - 40.4
+     - 30.9
+   * - 1.75 by 0.28
+     - 0.490
+     - 32.2
+     - one of 20 searches failed, no figure
+
+The Monte Carlo sigma is 0.75 to 0.8 of the Pelgrom sigma at every size. A
+size that the generator draws has not been through the kit DRC unless it is
+chosen. Two were tried after extraction and fail it: W 1.75 um (M1.b in the
+NMOS row) and L 0.20 um (off the 0.56 um placement grid, with NW.c, pSD.e,
+Act.b and Cnt.g1 errors at the ring). The generator does not refuse them yet,
+which tests/test_sense_amp_layout.py keeps as a listed miss. A longer latch
+NMOS also slows the latch, and at L 0.28 um searches fail on the window.
+The latch NMOS therefore stays at 1.5 um by 0.18 um.
+
+8. Offset of the chosen cell
+============================
+
+The offset row is judged on the extracted cell. The table below gives the
+runs of the chosen sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Run
+     - abs(mean) + 3 sigma (mV)
+     - Failed searches
+   * - ``signoff run signoff/sense_amp.toml``, 40 samples
+     - 35.11
+     - 0
+   * - ``signoff sim signoff/sense_amp.toml offset --corner tt --samples 300``
+     - 39.16
+     - 0
+   * - ``make mc RUNS=1000 SEED=0``
+     - 40.65 (mean -7.21, sigma 11.15)
+     - 0
+
+The 40-sample figure is within the design target of 36 mV, but the larger
+runs show that the true figure lies above it, so DR-9 stays open. The
+1000-sample run took 17 minutes on 8 cores and printed a threshold spread of
+10.80 mV for the latch NMOS pair, so the offset sigma is 1.03 times that
+spread. The mean of -4 to -7 mV comes from the unequal extracted coupling of BL and BLB, and
+bringing it under the 3 mV of the design target is layout work on the
+routes of doc/sense_amp_layout.rst, section 5.

@@ -26,6 +26,13 @@ there yet.
 `make netlist` copies the rebuilt netlists into `netlist/`, where they are
 committed. `make clean` removes `build/`.
 
+Two longer runs are kept outside CI. `make sizing` runs the sizing flow of
+the sense amplifier on the schematic and writes CSV files, plots and a report
+under `build/sizing/` (doc/sizing.rst). `make mc RUNS=N SEED=S` runs N offset
+samples of the extracted cell, one ngspice process a core, and prints mean,
+sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
+pair; `SCHEMATIC=1` runs the schematic instead.
+
 ## 2. Sign-off
 
 The project needs the `signoff` tool, which is installed on the machine at
