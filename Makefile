@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test signoff mc sizing clean
+.PHONY: all setup netlist test check-structure signoff mc sizing crossings clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -42,8 +42,12 @@ $(VENV)/installed: pyproject.toml
 # Checks
 # ------------------------------------------------------------------------------
 
-test: $(SETUP)
+test: all
+	$(PYTHON) -m gulrow.checks.structure build/gds
 	$(PYTHON) -m pytest -q tests
+
+check-structure: $(SETUP)
+	$(PYTHON) -m gulrow.checks.structure build/gds
 
 signoff:
 	signoff run signoff/sense_amp.toml
@@ -55,6 +59,9 @@ mc: all
 
 sizing: all
 	$(PYTHON) -m gulrow.sizing
+
+crossings: all
+	$(PYTHON) -m gulrow.crossings
 
 clean:
 	rm -rf build

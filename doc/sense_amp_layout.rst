@@ -150,3 +150,25 @@ two links on Metal2 at two tracks, by 0.15 fC with the crossing above but the
 tail bar on Metal2, and by 0.24 fC with the layers of the drops exchanged.
 The crossing kept gives 0.13 fC, the same as the best of these, and it alone
 balances the coupling to SAE, which the Metal3 tail bar shields.
+
+6. Structure check
+==================
+
+``make check-structure`` reads every cell in build/gds (the top cell is named
+after its file) and fails unless the guard ring and the dummies of the matched
+pair are drawn. The substrate tie is Activ under pSD outside the NWell and the
+n-well tie is Activ inside the NWell without pSD. A substrate tie and an
+n-well tie that face each other across the well edge are joined when they
+stand at most 0.48 um apart, which is NW.f plus NW.e and so the least break
+that the kit allows there. The ties and these joins must form one closed ring
+with every device (GatPoly over Activ) inside it, so any other gap, even 5 nm,
+fails with "guard ring". The substrate tie must be strapped to VSS and the
+n-well tie to VDD. The matched pair is found on the NMOS strip as the two
+neighbouring gates of equal W and L whose shared diffusion contains the
+cell's axis (x = 3.36 um). Each of them must have a gate of the same W and L
+as its outer neighbour, one diffusion away, or the check fails with "dummy".
+A missing or unreadable GDS, or one without its top cell, also fails. The
+check runs in ``make test`` after the build, and the planted faults
+guard_ring_missing and dummy_missing must make it fail. Both faults and the
+clean cell were run with the check in copies of the project, but not through
+``signoff run``.

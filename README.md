@@ -31,7 +31,14 @@ the sense amplifier on the schematic and writes CSV files, plots and a report
 under `build/sizing/` (doc/sizing.rst). `make mc RUNS=N SEED=S` runs N offset
 samples of the extracted cell, one ngspice process a core, and prints mean,
 sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
-pair; `SCHEMATIC=1` runs the schematic instead.
+pair; `SCHEMATIC=1` runs the schematic instead. `make crossings` runs the sense bench on the
+extracted cell at the corner crossings of the operating range
+(doc/sense_amp_crossings.rst).
+
+`make check-structure` reads every GDS under `build/gds/` and fails unless one
+guard ring surrounds every device, broken only at the well boundary, and a
+dummy gate stands at each end of the matched pair. `make test` builds the
+cells and runs it before the tests.
 
 ## 2. Sign-off
 
