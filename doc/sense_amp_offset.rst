@@ -143,9 +143,12 @@ and holds the window at ss against single decisions at a third of it and at
 three times it, in both signs.
 
 The table below gives the window of the schematic with the sizes of attempt 3
-(doc/sense_amp_attempts.rst), from benches/regenerate.sp run at each corner
-through gulrow.sizing.common.run_all (the mirror-symmetric schematic crosses
-at 0 mV, so the splits are taken from there).
+(doc/sense_amp_attempts.rst). It comes from benches/regenerate.sp with its
+default splits, run once at each corner through gulrow.sizing.common.run_all
+from a one-off script that the project does not keep, so no project command
+reproduces this table for those sizes. ``make sizing`` runs the same bench at
+ss for every size it sweeps (doc/sizing.rst). The mirror-symmetric schematic
+crosses at 0 mV, so the splits are taken from there.
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,7 @@ import os
 import sys
 
 from . import mc, spice
+from .sizing import common, devices
 
 BENCH = mc.ROOT / "benches" / "sense.sp"
 FAILED = 999.0
@@ -27,11 +28,14 @@ class CrossingError(RuntimeError):
 
 
 def worst(figures, name, where):
-    """The greater of the two data values; a missing value or a 999 delay fails."""
-    values = figures.get(name, [])
-    if len(values) != 2:
-        raise CrossingError(f"{where}: {len(values)} values of {name}, not two")
-    return max(values)
+    """The greater of the two data values, by the sizing flow's picker; a missing value fails."""
+    try:
+        value = devices.worse(figures.get(name, []), name)
+    except common.SizingError as error:
+        raise CrossingError(f"{where}: {error}") from None
+    if value == devices.FAILED:
+        raise CrossingError(f"{where}: {len(figures.get(name, []))} values of {name}, not two")
+    return value
 
 
 def verdict(figures):

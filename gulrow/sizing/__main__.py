@@ -25,7 +25,6 @@ def main(argv=None):
         module = importlib.import_module(f"gulrow.sizing.{part}")
         lines += [f"# {part}", *module.run(common.OUT, args.workers)]
         lines.append(f"{part}_seconds = {time.monotonic() - start:.0f}")
-        print("\n".join(lines[-1:]), flush=True)
 
     report = common.OUT / "report.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
