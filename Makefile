@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff mc sizing crossings clean
+.PHONY: all setup netlist test check-structure signoff mc sizing crossings compare clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -62,6 +62,9 @@ sizing: all
 
 crossings: all
 	$(PYTHON) -m gulrow.crossings
+
+compare: all
+	$(PYTHON) -m gulrow.compare
 
 clean:
 	rm -rf build

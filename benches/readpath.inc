@@ -21,6 +21,7 @@
 .param t_step='t_sae+e_sae/2'                 $ supply step centred on SAE
 .param e_step=100p
 .param mux_mm=0                               $ read mux mismatch off (Gulrow Architecture, section 3.4)
+.param static_amp=0                           $ 1 holds the read mux on for a static amplifier
 
 * ------------------------------------------------------------------------------
 * Control pin driver
@@ -48,7 +49,9 @@ vbl  bl_src  0 pwl(0 {vdd} {t_split} {vdd} {t_split+e_split} {vdd-bl_drop} {t_ba
 vblb blb_src 0 pwl(0 {vdd} {t_split} {vdd} {t_split+e_split} {vdd-blb_drop} {t_back} {vdd-blb_drop} {t_back+e_split} {vdd})
 cbl  bl_src  0 25f
 cblb blb_src 0 25f
-vsel sel_n 0 pwl(0 0 {t_sel} 0 {t_sel+e_sel} {vdd} {t_on} {vdd} {t_on+e_sel} 0)
+* A static amplifier's input gates follow its tail when SAE rises and cannot
+* hold the split alone, so static_amp=1 keeps its read mux on all cycle.
+vsel sel_n 0 pwl(0 0 {t_sel} 0 {t_sel+e_sel} {vdd*(1-static_amp)} {t_on} {vdd*(1-static_amp)} {t_on+e_sel} 0)
 vin_bl  bl_mux  bl  0
 vin_blb blb_mux blb 0
 
@@ -88,3 +91,4 @@ vk_hold k_hold 0 {t_sae+t_hold}
 vk_low  k_low  0 {t_low}
 vk_on   k_on   0 {t_on+e_sel/2}
 vk_vdd  k_vdd  0 {vdd}
+vk_static k_static 0 {static_amp}

@@ -5,7 +5,10 @@
 * tries both ends of the bracket first and then halves it 11 times; its result
 * in mV is appended to results, or 999 when an end decides the wrong way or a
 * trial leaves the outputs between 0.2 and 0.8 of the cell's supply at the
-* time of the decision, which a step has moved. Where SAE never rises, sae_at
+* time of the decision, which a step has moved. A static amplifier
+* (static_amp=1) near its crossing leaves both outputs between those levels,
+* so its bisection trials are decided by the sign of Q - Q_N alone and only
+* its end trials keep the full-swing rule. Where SAE never rises, sae_at
 * keeps 0 and the outputs are read at 1 ns, where neither has risen. The bracket, the flags
 * and the counts are control variables, which outlive each analysis; a vector
 * made after an analysis would vanish with its plot.
@@ -16,6 +19,8 @@ let read_at = v(k_read)
 set read_at = "$&read_at"
 let half = v(k_vdd) / 2
 set half = "$&half"
+let static_now = v(k_static)
+set static = "$&static_now"
 set results = ( )
 set trials = 0
 
@@ -62,6 +67,10 @@ foreach rise $rises
     meas tran full find v(x1.vdd_cell) at=$&decide_at
     let one = q gt 0.8 * full and qn lt 0.2 * full
     let zero = qn gt 0.8 * full and q lt 0.2 * full
+    if $static
+      let one = q gt qn
+      let zero = 1 - one
+    end
     if one eq zero
       set valid = 0
     end

@@ -5,7 +5,7 @@
 import argparse
 import pathlib
 
-from .blocks import sense_amp
+from .blocks import diff_sense_amp, sense_amp
 from .tech import gds
 
 
@@ -18,7 +18,8 @@ def main(argv=None):
 
     params = sense_amp.load(args.params)
     written = [sense_amp.write_netlist(params, out / "netlist" / "sense_amp.spice"),
-               gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds")]
+               gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds"),
+               diff_sense_amp.write_netlist(diff_sense_amp.load(), out / "netlist" / "diff_sense_amp.spice")]
     for path in written:
         print(path)
 

@@ -1,0 +1,320 @@
+=====================================
+sense_amp  Latch Sense Amplifier
+=====================================
+
+1. Description
+==============
+
+sense_amp is a latch-type voltage sense amplifier for the IHP SG13G2
+low-voltage devices at 1.2 V, drawn at the pitch of two 3.36 um SRAM columns
+(6.72 um by 5.95 um). Two cross-coupled inverters (MN1/MP1, MN2/MP2) hold the
+sense nodes BL and BLB. The NMOS tail switch MNT and the PMOS access device
+MPH turn the latch on while SAE is high and SAE_N low. The precharge and
+equaliser trio (MPP1, MPP2, MPE) holds both nodes at VDD while PRE_N is low.
+Each node drives one inverting output stage, so Q follows BL and Q_N follows
+BLB, both are low during precharge, and exactly one of them rises in each
+sense. The latch NMOS pair is drawn as a matched pair with a dummy gate at
+each end, and one guard ring lies inside the cell frame.
+
+The cell is generated from gulrow/blocks/sense_amp.toml into
+netlist/sense_amp.spice and build/gds/sense_amp.gds by ``make``.
+
+2. Ports
+========
+
+The ports are listed below. Each is labelled on its metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 15 58
+
+   * - Port
+     - Direction
+     - Layer
+     - Function
+   * - BL, BLB
+     - inout
+     - Metal2, top edge
+     - sense nodes, connected to the column through the read mux
+   * - PRE_N
+     - input
+     - Metal3, across the cell
+     - precharge and equalise the sense nodes, active low
+   * - SAE, SAE_N
+     - input
+     - Metal3, across the cell
+     - sense enable and its complement
+   * - Q, Q_N
+     - output
+     - Metal2, bottom edge
+     - buffered data, both low during precharge, valid while SAE is high
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+     - 1.2 V supply and ground, also the n-well and substrate ties
+
+3. Read cycle
+=============
+
+The column control must keep the order below. The read mux must be fully
+off before SAE rises, so that the tail never draws current through it, and
+it may turn on again only after PRE_N has fallen and the trio has restored
+the nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Event
+     - Order
+     - Bench timing
+   * - PRE_N rises
+     - first, the split develops
+     - 0.1 ns, 20 ps edge
+   * - read mux off (SEL_N at VDD)
+     - at least one SAE edge before SAE starts to rise
+     - 0.35 ns, 50 ps edge
+   * - SAE rises, SAE_N falls
+     - together, within 20 ps
+     - 0.45 ns, 50 ps edges
+   * - SAE falls, SAE_N rises
+     - after the output has settled
+     - 3.2 ns after SAE
+   * - PRE_N falls
+     - after SAE falls
+     - 0.2 ns after SAE falls
+   * - read mux on
+     - after PRE_N falls and the bitlines are at VDD
+     - 0.45 ns after PRE_N falls
+
+A write must keep both read muxes fully off from before the write driver
+turns on until the bitlines are back at VDD, because the trio would otherwise
+fight the driver through the mux.
+
+4. Device sizes
+===============
+
+The sizes below come from the sizing flow (doc/sizing.rst, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 20 25
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MN1, MN2, and a dummy at each end
+     - 1.5
+     - 0.18
+     - 1
+   * - MNT (tail)
+     - 1.2
+     - 0.13
+     - 2
+   * - MP1, MP2
+     - 1.0
+     - 0.13
+     - 1
+   * - MPH (access)
+     - 1.2
+     - 0.13
+     - 2
+   * - MPP1, MPP2, MPE (trio)
+     - 0.25
+     - 0.13
+     - 1
+   * - MPQ, MPQN (output PMOS)
+     - 1.0
+     - 0.13
+     - 1
+   * - MNQ, MNQN (output NMOS)
+     - 0.3
+     - 0.13
+     - 1
+
+5. Layout
+=========
+
+The view below is written by ``python3 -m gulrow.views.layout
+build/gds/sense_amp.gds doc/sense_amp/layout.png`` with the kit's layer
+colours. The NMOS row sits at the bottom in the substrate ring, the PMOS row
+and the trio in the n-well at the top. The floorplan and the wiring are
+described in doc/sense_amp_layout.rst.
+
+.. image:: sense_amp/layout.png
+
+6. Results
+==========
+
+The table below gives every row of the specification with its limit, the
+worst figure over the five corners and its margin. The figures come from the
+CI run of ``signoff run signoff/sense_amp.toml`` on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 18 16 26
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Margin
+     - State
+   * - offset, abs(mean) + 3 sigma of 40 samples
+     - 50 mV
+     - 35.11 mV (tt)
+     - 14.9 mV
+     - met
+   * - delay
+     - 300 ps
+     - 281.5 ps (ss)
+     - 18.5 ps
+     - met
+   * - energy
+     - 80 fJ
+     - 89.6 fJ (ff)
+     - -9.6 fJ
+     - unmet, pending
+   * - static current at 27 C
+     - 50 nA
+     - 3.56 nA (ff)
+     - 46.4 nA
+     - met
+   * - supply step
+     - 10 mV
+     - 999, failed search (ss, falling step)
+     - none
+     - unmet, pending
+   * - area
+     - 40 um2
+     - 39.984 um2
+     - 0.016 um2
+     - met
+   * - pitch
+     - 6.715 to 6.725 um
+     - 6.72 um
+     - 0.005 um
+     - met
+
+DRC, LVS and extraction pass. The figures at each corner are given in
+doc/sense_amp_bench.rst, section 2 (sense bench) and
+doc/sense_amp_offset.rst, section 3 (supply step). ``make mc RUNS=1000
+SEED=0`` gives an offset of 40.65 mV with no failed search
+(doc/sizing.rst, section 8). The crossings of the operating range are
+reported in doc/sense_amp_crossings.rst.
+
+7. Comparison with a differential amplifier
+===========================================
+
+The latch is compared with the current-mirror differential sense amplifier
+of "Design of a Low Power Latch Based SRAM Sense Amplifier", section 3.2.1,
+as the report does in section 4.3. The differential amplifier
+(gulrow/blocks/diff_sense_amp.toml, netlist/diff_sense_amp.spice) has two
+mirror-image current-mirror stages that share one tail switch gated by SAE,
+and an inverting output stage on each side, so that both outputs are low
+during precharge and one rises, as in the latch. Its input gates follow the
+tail when SAE rises, so it needs its bitlines connected while it amplifies,
+and the benches hold its read mux on (static_amp=1). Its offset search
+decides each bisection trial by the sign of Q - Q_N, because a static
+amplifier near its crossing never reaches full swing. It has no layout, so
+its figures come from its schematic and the latch's from its extracted
+netlist.
+
+The table below was printed by ``make compare`` on the sizes of section 4,
+on the same bitline model and 20 fF load. It gives the worse of the two
+data values at each corner, and the offset as abs(mean) + 3 sigma over the
+40 seeds of ``make mc SEED=0`` at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Delay latch (ps)
+     - Delay diff (ps)
+     - Energy latch (fJ)
+     - Energy diff (fJ)
+     - Static latch (nA)
+     - Static diff (nA)
+   * - tt
+     - 171.5
+     - 368.1
+     - 73.0
+     - 262.1
+     - 0.5
+     - 59050
+   * - ss
+     - 281.5
+     - 601.8
+     - 58.8
+     - 127.7
+     - 3.1
+     - 28749
+   * - ff
+     - 111.4
+     - 257.3
+     - 89.6
+     - 508.4
+     - 0.7
+     - 109883
+   * - sf
+     - 168.0
+     - 352.9
+     - 72.9
+     - 240.4
+     - 0.6
+     - 53414
+   * - fs
+     - 175.8
+     - 405.1
+     - 73.1
+     - 283.5
+     - 0.8
+     - 64725
+
+The offset at tt is 35.1 mV for the latch and 63.3 mV for the
+differential amplifier. The latch is about twice as fast and takes between a half
+and a sixth of the energy, because the differential amplifier draws its tail
+current (about 59 uA at tt) for as long as SAE is high, while the latch
+draws none once it has resolved. This agrees with the report's conclusion
+in section 4.3 and chapter 5. The comparison gates nothing. The tail current
+is held to a square-law hand calculation in tests/test_compare.py.
+
+8. CI time
+==========
+
+One run of ``.ci/run`` on a clean clone of main at ffce51c, with an empty
+HOME and restricted to two cores by ``taskset -c 0,1``, took 774 s in all:
+tools 0 s, Debian packages 4 s, Python packages 23 s, tests 104 s, build
+1 s and ``signoff run`` 642 s. CI must end within 60 minutes on two cores.
+
+9. Open items
+=============
+
+The items below are not met and stay in signoff/pending with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - energy
+     - 89.6 fJ at ff against 80 fJ. Four attempts are recorded in
+       doc/sense_amp_attempts.rst. The best figure of any attempt was 85.6 fJ,
+       with sizes whose metastable window made 3.3% of offset searches fail.
+       The 20 fF load takes 34.8 fJ and the extracted control pins about
+       14 fJ, and the analysis of section 6 of that report shows the row out
+       of reach in this topology and area.
+   * - supply step
+     - At ss the search with the falling step (1.08 V to 0.98 V) prints 999,
+       because the latch has not resolved a trial close to its crossing 1 ns
+       after SAE. Shifts at the other corners are within 0.4 mV.
+   * - fault decision_swapped
+     - It prints 999 at every corner, but cannot turn a passing supply-step
+       row into a failing one while the clean row fails at ss.
+   * - crossings
+     - Energy is missed at ff with wcs passives, as at the ff corner.
+   * - design target of 36 mV offset
+     - Not a row. 1000 samples give 40.65 mV with a mean of -7.2 mV, which
+       comes from the unequal extracted coupling of BL and BLB.

@@ -33,7 +33,10 @@ samples of the extracted cell, one ngspice process a core, and prints mean,
 sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
 pair; `SCHEMATIC=1` runs the schematic instead. `make crossings` runs the sense bench on the
 extracted cell at the corner crossings of the operating range
-(doc/sense_amp_crossings.rst).
+(doc/sense_amp_crossings.rst). `make compare` runs the latch and the
+current-mirror differential amplifier on the same bitline model at all five
+corners and prints one table of delay, energy, static current and offset
+(doc/sense_amp.rst, section 7).
 
 `make check-structure` reads every GDS under `build/gds/` and fails unless one
 guard ring surrounds every device, broken only at the well boundary, and a
