@@ -22,6 +22,8 @@
 .param e_step=100p
 .param mux_mm=0                               $ read mux mismatch off (Gulrow Architecture, section 3.4)
 .param static_amp=0                           $ 1 holds the read mux on for a static amplifier
+.param t_decide=2n                            $ offset decision read after SAE
+.param bisections=11                          $ halvings of the offset bracket
 
 * ------------------------------------------------------------------------------
 * Control pin driver
@@ -92,3 +94,5 @@ vk_low  k_low  0 {t_low}
 vk_on   k_on   0 {t_on+e_sel/2}
 vk_vdd  k_vdd  0 {vdd}
 vk_static k_static 0 {static_amp}
+vk_decide k_decide 0 {t_decide}
+vk_bisections k_bisections 0 {bisections}

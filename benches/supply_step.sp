@@ -12,7 +12,7 @@ Supply step bench of sense_amp
 .param vdd=1.2 cload=20f split=0.1 step=0.1 edge=100p rise_now=0
 .include readpath.inc
 .param e_step={edge}
-vk_read k_read 0 {t_sae+e_sae+1.2n}
+vk_read k_read 0 {t_sae+e_sae+t_decide+0.2n}
 
 x1 readpath bl_drop={max(-split, 0)} blb_drop={max(split, 0)} rise={rise_now*step}
 
@@ -42,4 +42,5 @@ echo "offset_fall_mv = $downward"
 echo "shift_mv = $&shift_up"
 echo "shift_mv = $&shift_down"
 echo "trials = $trials"
+echo "retries = $retries"
 .endc

@@ -220,3 +220,104 @@ after four attempts: the 20 fF load takes 34.8 fJ, the extracted control
 pins about 14 fJ, and the cell's own nodes at least 36 fJ at the smallest
 sizes that meet the delay row. It stays in signoff/pending as unmet, with
 89.6 fJ for the cell and 85.6 fJ as the best figure of any attempt.
+
+7. Attempt 5, sizes without the window
+======================================
+
+Once the offset search stopped voiding a search for a trial inside the
+metastable window (doc/sense_amp_offset.rst, section 1), the window was no
+longer a constraint on the sizes. The sweeps of ``make sizing`` were run
+again on the schematic at the sizes of attempt 4. They gave, per 0.1 um,
+0.24 fJ at ff and no delay for the access device, 0.7 fJ and about 2 ps for
+the output NMOS, 0.6 fJ and 15 to 24 ps for the output PMOS, and 1.8 fJ and
+under 1 ps for the trio, while a longer tail only cost delay and energy. The
+cell was then moved from the sizes of attempt 3 towards the lowest energy at
+ff that keeps at least 10 ps of delay margin at ss (at most 290 ps). Each
+point was built, checked with ``signoff run signoff/sense_amp.toml --only
+drc,lvs,pex`` and run with ``signoff sim signoff/sense_amp.toml sense
+--corner ss,ff`` in a copy of the project. The table below gives the points,
+as changes from attempt 3 (tail 1.0 um, access 0.4 um, latch PMOS 0.7 um,
+output 0.15 and 1.0 um, trio 0.25 um). Every listed point passed DRC and
+LVS and kept the area at 39.984 um2 unless its note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 13 13 13 15
+
+   * - Change from attempt 3
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - wiring_fF
+     - Note
+   * - none
+     - 287.3
+     - 85.6
+     - 11.06
+     -
+   * - latch PMOS 0.5 um, access 0.3 um
+     - 285.5
+     - 85.0
+     - 11.13
+     -
+   * - latch PMOS 0.35 um
+     - 284.0
+     - 85.4
+     - 11.15
+     - DRC (M1.b, M1.d) and LVS fail
+   * - latch PMOS 0.5 um, access 0.3 um, MPE 0.15 um
+     - 285.2
+     - 84.6
+     - 11.13
+     -
+   * - the same, tail 0.9 um, output PMOS 1.05 um
+     - 288.0
+     - 84.2
+     - 11.13
+     -
+   * - the same, MPP1 and MPP2 0.22 um
+     - 287.9
+     - 84.0
+     - 11.14
+     - bitline_fj 1.22 fJ at ss
+   * - tail 0.9 um, output PMOS 1.05 um, latch PMOS 0.45 um, access 0.3 um,
+       MPE 0.15 um
+     - 287.4
+     - 84.1
+     - 11.14
+     -
+   * - the same, tail 0.84 um, output PMOS 1.1 um
+     - 288.3
+     - 83.96
+     - 11.14
+     - kept
+   * - the same, tail 0.82 um, output PMOS 1.11 um
+     - 289.5
+     - 83.9
+     - 11.14
+     - 10.5 ps of margin
+   * - the same, tail 0.83 um, output PMOS 1.11 um
+     - 288.5
+     - 83.9
+     - 11.14
+     - DRC fails (CntB.h1)
+   * - the same, tail 0.8 um, output PMOS 1.11 um
+     - 291.5
+     - 83.8
+     - 11.14
+     - delay margin under 10 ps
+
+The kept point is the eighth line: tail 0.84 um in two fingers, access
+0.3 um in two fingers, latch PMOS 0.45 um, output NMOS 0.15 um, output PMOS
+1.1 um, MPE 0.15 um, MPP1 and MPP2 0.25 um. It saves 5.6 fJ at ff against
+attempt 4 and 1.6 fJ against attempt 3, and keeps 11.7 ps of delay margin at
+ss. The precharge devices stay at 0.25 um because bitline_fj passes 1 fJ at
+ss below that (1.02 fJ at 0.24 um), while MPE alone can shrink. A latch PMOS
+under 0.45 um is not drawn cleanly by the generator, and a PMOS over 1.11 um
+leaves no room for the trio island. A whole run of
+``signoff run signoff/sense_amp.toml`` on these sizes, in a copy of the
+project, gave the offset row
+3-sigma bounds of -37.29 and 27.37 mV (37.3 mV against 50 mV), the supply
+step at most 0.49 mV, the static current at 27 C at most 3.16 nA, and the
+energy 83.96 fJ at ff, so the energy row is still missed by 3.96 fJ. The
+wiring is unchanged at 11.1 fF by any size change, so the wiring is the
+term left to work on.

@@ -14,14 +14,46 @@ search, which the supply-step bench shares.
 The search runs as follows.
 
 1. Both ends of the bracket are tried first. The trial at -200 mV must decide
-   0 and the trial at +199.93 mV must decide 1.
+   0 and the trial at +199.93 mV must decide 1, or the bench prints 999.
 2. Eleven bisection steps follow, so the offset is found on a grid of
    0.195 mV.
-3. Each trial reads v(Q) and v(Q_N) 1 ns after SAE crosses 0.5 VDD. It counts
-   only when one output is above 0.8 and the other below 0.2 of the cell's
-   supply at that time.
-4. If an end decides the wrong way, or any trial does not count, the bench
-   prints 999 in place of the offset.
+3. Each trial reads v(Q) and v(Q_N) 2 ns after SAE crosses 0.5 VDD
+   (t_decide). It decides only when one output is above 0.8 and the other
+   below 0.2 of the cell's supply at that time.
+4. A bisection trial that does not decide lies in the latch's metastable
+   window around the crossing. It is retried one final step (0.195 mV) below
+   and above. When the lower retry decides 0 and the upper decides 1, the
+   crossing is taken at the undecided split and the search ends there.
+   Otherwise the bench prints 999.
+
+Until this change any trial that did not decide 1 ns after SAE voided the
+whole search (Design Review of the Gulrow Plan, DR-16). Near the crossing the
+latch resolves slowly by nature, so that rule failed good cells at ss and in
+3.3% of the 1000 Monte Carlo searches of attempt 3 (section 4). Both remedies
+of Gulrow Architecture, section 3.4 are used, for the reasons below.
+
+- The retry alone, with the decision kept at 1 ns, still failed the falling
+  supply step at ss on the extracted cell. There the bisection trial left
+  Q at 0.07 V and Q_N at 0.75 V of 0.98 V, and the retry one step above left
+  0.13 V and 0.56 V, so the undecided band at 1 ns is wider than one final
+  step at 0.98 V and 125 C.
+- Reading at 2 ns alone makes the window exponentially narrower (its time
+  constant is 150 ps at ss, section 4), but leaves a small chance that a
+  trial still lands in it. The retry turns that chance into a figure within
+  one grid step instead of a failed search.
+
+A trial now lasts 2.7 ns, within the 3 ns bound of Gulrow Architecture,
+section 4. The retry costs two transients where it happens. A cell that
+decides only for large splits still fails: its ends decide, but its first
+bisection trial and both retries do not, so the bench prints 999
+(tests/test_offset_bench.py::test_weak_cell_prints_999, a stand-in that
+decides only beyond 50 mV either way). A crossing put on the first bisection
+trial by a trim of the split, inside the window of a 1 ns decision, is found
+within one grid step of a second search decided 5 ns after SAE with 20
+halvings, both with the 1 ns decision (which takes the retry) and with the
+2 ns decision (tests/test_offset_bench.py::test_crossing_inside_the_window_is_found,
+nominal schematic at ss). The bench prints trials and retries beside each
+offset.
 
 The bracket, the flags and the trial count are control variables, which
 outlive each analysis. benches/supply_step.sp runs the same search three

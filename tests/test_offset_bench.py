@@ -7,11 +7,14 @@ import shutil
 import pytest
 
 from gulrow import spice
+from gulrow.sizing.common import corners
 
 from conftest import CASES, ROOT
 
 BENCHES = ROOT / "benches"
 SEED = 7
+FIRST_MIDDLE = (-0.2 + 0.19993) / 2 * 1000     # mV, first bisection trial of the bracket
+LAST_STEP = 0.39993 / 2 ** 11 * 1000            # mV, final bisection step
 
 
 def schematic():
@@ -81,3 +84,44 @@ def test_failed_measure_not_allowed_fails(tmp_path):
     deck = bench_copy(tmp_path, ("readpath.inc", "vsae_in  sae_in  0 pwl(", "vsae_in  sae_in  0 {vdd}\n* held low, not pwl("))
     with pytest.raises(spice.SpiceError, match="sae_at"):
         spice.run(spice.deck(deck, schematic()), tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# Metastable window and weak cell
+# ------------------------------------------------------------------------------
+
+def test_weak_cell_prints_999(tmp_path):
+    """A cell that decides only beyond 50 mV either way passes both ends and must still fail."""
+    cells = (CASES / "weak_cell.spice").read_text()
+    found = spice.run(spice.deck(BENCHES / "offset.sp", cells), tmp_path, may_fail=("sae_at",))
+    assert found["offset_mv"] == [999]
+    assert found["retries"] == [1]
+
+
+def _trimmed(tmp_path):
+    """An offset bench whose bitlines see split + trim, so that trim moves the crossing."""
+    return bench_copy(tmp_path, ("offset.sp", "x1 readpath bl_drop={max(-split, 0)} blb_drop={max(split, 0)}",
+                                 ".param trim=0\nx1 readpath bl_drop={max(-split-trim, 0)} blb_drop={max(split+trim, 0)}"))
+
+
+def test_crossing_inside_the_window_is_found(tmp_path):
+    """The crossing is put on the first bisection trial, inside the window of a 1 ns decision.
+
+    A second search decided 5 ns after SAE, with SAE held high that long and 20
+    halvings, gives the reference crossing of the nominal cell at ss.
+    """
+    process, vdd, temp, passives = corners()["ss"]
+    reference = {"vdd": vdd, "t_decide": "5n", "t_hold": "6n", "bisections": 20}
+    text = spice.deck(BENCHES / "offset.sp", schematic(), process, reference, temp, passives=passives)
+    crossing = spice.run(text, tmp_path / "reference")["offset_mv"][0]
+    assert abs(crossing) < 1
+
+    trim = (crossing - FIRST_MIDDLE) / 1000
+    bench = _trimmed(tmp_path)
+    for decide, retried in (("1n", [1]), ("2n", None)):
+        text = spice.deck(bench, schematic(), process, {"vdd": vdd, "t_decide": decide, "trim": f"{trim:.9f}"}, temp,
+                          passives=passives)
+        found = spice.run(text, tmp_path / f"decide_{decide}")
+        assert abs(found["offset_mv"][0] - FIRST_MIDDLE) <= LAST_STEP
+        if retried:
+            assert found["retries"] == retried
