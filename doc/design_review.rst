@@ -1,18 +1,18 @@
-================================
-Release 1 Design Review Findings
-================================
+=======================
+Design Review Findings
+=======================
 
 1. Findings
 ===========
 
 The Release 1 plan of Gulrow Architecture was read against the requirements
 and the locked limits before any design work, as recorded in the Design Review
-of the Release 1 Plan, section 1. DR-10 and DR-11 came from schematic runs of
-the plan's circuit, and DR-12 to DR-15 from a second reading of the changed
-bench definitions. A finding is closed only when the test or run named beside
-it has been run and shows the fix. The pytest cases run in CI, and the
-bench runs are recorded with their commands and figures in the bench
-reports.
+of the Gulrow Plan, section 1. DR-10 and DR-11 came from schematic runs of the
+plan's circuit, DR-12 to DR-15 from a second reading of the changed bench
+definitions, and DR-16 and DR-17 from the first extracted cell. A finding is
+closed only when the test or run named beside it has been run and shows the
+fix. The pytest cases run in CI, and the bench runs are recorded with their
+commands and figures in the bench reports.
 
 The findings are listed below with the test or run that shows each one fixed.
 
@@ -38,12 +38,12 @@ The findings are listed below with the test or run that shows each one fixed.
        move the offset by less than 1 mV, the mux current is under 1 uA before
        the tail current reaches 1 uA, and the Monte Carlo with the mux at
        mm_ok 0 and 1 agrees within sampling noise.
-     - open at ss; the delay part is recorded in doc/sense_amp_bench.rst,
+     - closed; the delay part is recorded in doc/sense_amp_bench.rst,
        section 3 (at most 4.1 ps, mux current under 1 uA), and the offset
        part in doc/sense_amp_offset.rst, section 5 (no sample moves by more
        than one 0.195 mV grid step at tt and ff, and the mux at mm_ok 1 gives
-       a sigma of 10.71 against 10.52 mV), while at ss every search prints
-       999
+       a sigma of 10.71 against 10.52 mV); at ss, on the sizes of attempt 5,
+       no sample moves by more than 0.1 mV between 20, 50 and 100 ps edges
    * - DR-3
      - The energy bench let an uncounted bitline source restore the node that
        fell, and a source that held its split would fail a good cell.
@@ -75,15 +75,17 @@ The findings are listed below with the test or run that shows each one fixed.
        which read as met.
      - The planted fault decision_swapped fails spec:supply_step at every
        corner, and the bench is run once at ss with the falling step.
-     - open; the fault prints 999 at all five corners and the ss falling
-       step runs in every CI run, but signoff cannot count the fault as
-       caught while the clean row fails at ss
-       (doc/sense_amp_offset.rst, sections 4 and 5)
+     - closed by the fault decision_swapped, which prints 999 at all five
+       corners and is counted as caught by ``signoff run
+       signoff/sense_amp.toml`` now that the clean row is met, and by the ss
+       falling step of every CI run (doc/sense_amp_offset.rst, sections 3
+       and 5)
    * - DR-7
      - The planned CI run took 79 to 110 minutes on 2 cores.
      - ``.ci/run`` timed once under ``taskset -c 0,1``, with the time of each
        stage that it prints recorded in the datasheet.
-     - open
+     - open; ``.ci/run`` with the longer search trials has not been timed
+       under ``taskset -c 0,1`` yet
    * - DR-8
      - The own LU.b and SNM checks were each compared against a method with
        the same blind spot.
@@ -97,8 +99,10 @@ The findings are listed below with the test or run that shows each one fixed.
      - The offset budget left out width and length mismatch and the scatter
        of a 40-sample sigma.
      - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
-     - open; ``make mc RUNS=1000 SEED=0`` gives 40.65 mV with no failed
-       search (doc/sizing.rst, section 8)
+     - open; ``make mc RUNS=1000 SEED=0`` gives 42.89 mV (mean -7.96 mV,
+       sigma 11.65 mV) with no failed search on the sizes of attempt 5,
+       over the design target of 36 mV, so gulrow:r1:mc_target stays in
+       signoff/pending (doc/sense_amp_offset.rst, section 2)
    * - DR-10
      - Energy counted the whole dissipation of the bench inverters that drive
        the control pins.
@@ -121,8 +125,8 @@ The findings are listed below with the test or run that shows each one fixed.
      - decision_swapped fails spec:supply_step at every corner, with 999
        printed.
      - closed by tests/test_offset_bench.py::test_swapped_decision_prints_999
-       and the fault run of ``signoff run signoff/sense_amp.toml``, which
-       prints 999 at all five corners
+       and the fault decision_swapped, which prints 999 at all five corners
+       and is counted as caught by ``signoff run signoff/sense_amp.toml``
    * - DR-13
      - A trial whose latch never fired, or whose nodes both fell, was still
        counted.
@@ -144,6 +148,16 @@ The findings are listed below with the test or run that shows each one fixed.
        from SAE_N to VSS.
      - closed by tests/test_sense_bench.py and the DR-15 run of
        doc/sense_amp_bench.rst, section 3
+   * - DR-16
+     - A trial inside the latch's metastable window voided a good cell's
+       search, so the supply-step row failed at ss and 3.3% of 1000 Monte
+       Carlo searches printed 999.
+     - A weak-cell case prints 999, a case inside the old window returns its
+       crossing within one step of a second method, and
+       ``make mc RUNS=1000`` prints no 999.
+     - closed by tests/test_offset_bench.py::test_weak_cell_prints_999 and
+       test_crossing_inside_the_window_is_found, and by ``make mc RUNS=1000
+       SEED=0`` on the sizes of attempt 5, which has no search at 999
 
 2. Second reading of the plan
 =============================

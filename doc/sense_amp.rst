@@ -94,7 +94,8 @@ fight the driver through the mux.
 4. Device sizes
 ===============
 
-The sizes below come from the sizing flow (doc/sizing.rst, section 5).
+The sizes below are those of attempt 5 (doc/sense_amp_attempts.rst,
+section 7), the lowest energy at ff found with 10 ps of delay margin at ss.
 
 .. list-table::
    :header-rows: 1
@@ -109,27 +110,31 @@ The sizes below come from the sizing flow (doc/sizing.rst, section 5).
      - 0.18
      - 1
    * - MNT (tail)
-     - 1.2
+     - 0.84
      - 0.13
      - 2
    * - MP1, MP2
-     - 1.0
+     - 0.45
      - 0.13
      - 1
    * - MPH (access)
-     - 1.2
+     - 0.3
      - 0.13
      - 2
-   * - MPP1, MPP2, MPE (trio)
+   * - MPP1, MPP2 (precharge)
      - 0.25
      - 0.13
      - 1
+   * - MPE (equaliser)
+     - 0.15
+     - 0.13
+     - 1
    * - MPQ, MPQN (output PMOS)
-     - 1.0
+     - 1.1
      - 0.13
      - 1
    * - MNQ, MNQN (output NMOS)
-     - 0.3
+     - 0.15
      - 0.13
      - 1
 
@@ -148,8 +153,9 @@ described in doc/sense_amp_layout.rst.
 ==========
 
 The table below gives every row of the specification with its limit, the
-worst figure over the five corners and its margin. The figures come from the
-CI run of ``signoff run signoff/sense_amp.toml`` on the extracted cell.
+worst figure over the five corners and its margin. The figures come from a
+whole run of ``signoff run signoff/sense_amp.toml`` on the extracted cell of
+the sizes of section 4, made in a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -162,29 +168,29 @@ CI run of ``signoff run signoff/sense_amp.toml`` on the extracted cell.
      - State
    * - offset, abs(mean) + 3 sigma of 40 samples
      - 50 mV
-     - 35.11 mV (tt)
-     - 14.9 mV
+     - 37.29 mV (tt)
+     - 12.7 mV
      - met
    * - delay
      - 300 ps
-     - 281.5 ps (ss)
-     - 18.5 ps
+     - 288.3 ps (ss)
+     - 11.7 ps
      - met
    * - energy
      - 80 fJ
-     - 89.6 fJ (ff)
-     - -9.6 fJ
+     - 83.96 fJ (ff)
+     - -3.96 fJ
      - unmet, pending
    * - static current at 27 C
      - 50 nA
-     - 3.56 nA (ff)
-     - 46.4 nA
+     - 3.16 nA (ff)
+     - 46.8 nA
      - met
    * - supply step
      - 10 mV
-     - 999, failed search (ss, falling step)
-     - none
-     - unmet, pending
+     - 0.49 mV (ss)
+     - 9.5 mV
+     - met
    * - area
      - 40 um2
      - 39.984 um2
@@ -196,12 +202,48 @@ CI run of ``signoff run signoff/sense_amp.toml`` on the extracted cell.
      - 0.005 um
      - met
 
-DRC, LVS and extraction pass. The figures at each corner are given in
-doc/sense_amp_bench.rst, section 2 (sense bench) and
-doc/sense_amp_offset.rst, section 3 (supply step). ``make mc RUNS=1000
-SEED=0`` gives an offset of 40.65 mV with no failed search
-(doc/sizing.rst, section 8). The crossings of the operating range are
-reported in doc/sense_amp_crossings.rst.
+DRC, LVS and extraction pass, and every planted fault is caught. The table
+below gives the worse of the two data values at each corner from the same
+run, and both supply-step shifts (rising and falling step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Delay (ps)
+     - Energy (fJ)
+     - Static at 27 C (nA)
+     - Supply-step shifts (mV)
+   * - tt
+     - 173.9
+     - 68.4
+     - 0.41
+     - -0.39, +0.39
+   * - ss
+     - 288.3
+     - 55.2
+     - 0.04
+     - -0.39, +0.49
+   * - ff
+     - 112.7
+     - 84.0
+     - 3.16
+     - -0.20, +0.39
+   * - sf
+     - 173.3
+     - 68.3
+     - 0.44
+     - -0.39, +0.39
+   * - fs
+     - 175.7
+     - 68.5
+     - 0.73
+     - -0.39, +0.39
+
+The offset run and the 1000-sample Monte Carlo are reported in
+doc/sense_amp_offset.rst, and the crossings of the operating range in
+doc/sense_amp_crossings.rst.
 
 7. Comparison with a differential amplifier
 ===========================================
@@ -300,21 +342,14 @@ The items below are not met and stay in signoff/pending with their reasons.
    * - Item
      - Reason
    * - energy
-     - 89.6 fJ at ff against 80 fJ. Four attempts are recorded in
-       doc/sense_amp_attempts.rst. The best figure of any attempt was 85.6 fJ,
-       with sizes whose metastable window made 3.3% of offset searches fail.
-       The 20 fF load takes 34.8 fJ and the extracted control pins about
-       14 fJ, and the analysis of section 6 of that report shows the row out
-       of reach in this topology and area.
-   * - supply step
-     - At ss the search with the falling step (1.08 V to 0.98 V) prints 999,
-       because the latch has not resolved a trial close to its crossing 1 ns
-       after SAE. Shifts at the other corners are within 0.4 mV.
-   * - fault decision_swapped
-     - It prints 999 at every corner, but cannot turn a passing supply-step
-       row into a failing one while the clean row fails at ss.
+     - 83.96 fJ at ff against 80 fJ. Five attempts are recorded in
+       doc/sense_amp_attempts.rst, and none of them changed the wiring,
+       which holds 11.1 fF and costs about 20 fJ at ff. The row is therefore
+       not shown out of reach.
    * - crossings
      - Energy is missed at ff with wcs passives, as at the ff corner.
    * - design target of 36 mV offset
-     - Not a row. 1000 samples give 40.65 mV with a mean of -7.2 mV, which
-       comes from the unequal extracted coupling of BL and BLB.
+     - Not a row. ``make mc RUNS=1000 SEED=0`` gives 42.89 mV with a mean
+       of -7.96 mV and no failed search, which comes mostly from the
+       unequal extracted coupling of BL and BLB (pending row
+       gulrow:r1:mc_target).

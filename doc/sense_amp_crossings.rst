@@ -1,6 +1,6 @@
-======================================
+=======================================
 Sense Amplifier at the Corner Crossings
-======================================
+=======================================
 
 1. Crossings
 ============

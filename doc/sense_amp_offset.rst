@@ -52,7 +52,7 @@ trial by a trim of the split, inside the window of a 1 ns decision, is found
 within one grid step of a second search decided 5 ns after SAE with 20
 halvings, both with the 1 ns decision (which takes the retry) and with the
 2 ns decision (tests/test_offset_bench.py::test_crossing_inside_the_window_is_found,
-nominal schematic at ss). The bench prints trials and retries beside each
+nominal schematic at tt). The bench prints trials and retries beside each
 offset.
 
 The bracket, the flags and the trial count are control variables, which
@@ -71,10 +71,11 @@ order, the cell keeps its sample when the mux's own mismatch is switched on
 ==========================
 
 The offset row is judged on 40 mismatch samples of the extracted cell at tt.
-The table below gives the figures of the CI run of
-``signoff run signoff/sense_amp.toml`` and of the second computation by
-``make mc RUNS=40 SEED=0``, which draws the same 40 seeds through the
-project's own runner and summary (gulrow/mc.py).
+The table below gives the figures of the cell with the sizes of attempt 5
+(doc/sense_amp_attempts.rst, section 7), from a whole run of
+``signoff run signoff/sense_amp.toml`` in a copy of the project and from
+``make mc RUNS=1000 SEED=0`` on the same cell, which draws its seeds through
+the project's own runner and summary (gulrow/mc.py).
 
 .. list-table::
    :header-rows: 1
@@ -85,50 +86,44 @@ project's own runner and summary (gulrow/mc.py).
      - Sigma (mV)
      - abs(mean) + 3 sigma (mV)
    * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt
-     - -4.32
-     - 10.26
-     - 35.11
-   * - ``make mc RUNS=40 SEED=0``
-     - -4.316
-     - 10.264
-     - 35.109
+     - -4.96
+     - 10.78
+     - 37.29
    * - ``make mc RUNS=1000 SEED=0``
-     - -7.214
-     - 11.145
-     - 40.650
+     - -7.955
+     - 11.645
+     - 42.891
 
-The figures are those of the sizes chosen by the sizing flow
-(doc/sizing.rst, section 5). The row is met against its limit of 50 mV, and
-the two computations of the 40 samples agree to the printed digit. The
-1000-sample run holds no failed search and shows that the design target of
-Gulrow Architecture, section 3.2 (36 mV with at most 3 mV of mean) is not
-met, by 4.7 mV in the figure and 4.2 mV in the mean. The mean comes from the unequal coupling of BL and BLB to TAIL_N and
-SAE_N after extraction (doc/sense_amp_layout.rst, section 5), because the
-schematic alone has a nominal offset under 0.5 mV
-(tests/test_offset_bench.py::test_nominal_offset_is_small).
+The row is met against its limit of 50 mV. The 1000-sample run holds no
+failed search, so the repaired search of section 1 has closed DR-16 on this
+cell. It shows that the design target of Gulrow Architecture, section 3.2
+(36 mV with at most 3 mV of mean) is not met, by 6.9 mV in the figure and
+5.0 mV in the mean, so the row gulrow:r1:mc_target stays in signoff/pending
+with this figure. The mean comes from the unequal coupling of BL and BLB to
+TAIL_N and SAE_N after extraction (doc/sense_amp_layout.rst, section 5),
+because the schematic alone has a nominal offset under 0.5 mV
+(tests/test_offset_bench.py::test_nominal_offset_is_small). The narrower
+latch PMOS of attempt 5 (0.45 um against 1.0 um) raised the sigma from
+11.15 mV on the sizes of attempt 4 to 11.65 mV.
 
 ``make mc`` also prints the spread of the threshold shift of MN1 against MN2
 (delvto of the kit's inner device), drawn in the same samples. It is
-10.13 mV over the 40 samples and 10.80 mV over the 1000, so the offset sigma
-is 1.01 and 1.03 times the threshold spread of the latch
-NMOS pair. The budget of Gulrow Architecture, section 3.2 expected 1.22 (12.9
-against 10.6 mV), with 5.4 mV from the current factor of the pair taken at
-0.8 V of overdrive and 4.3 mV from the PMOS. In this cell the decision is
+10.80 mV over the 1000 samples, so the offset sigma is 1.08 times the
+threshold spread of the latch NMOS pair, against 1.22 in the budget of
+Gulrow Architecture, section 3.2 (12.9 against 10.6 mV). The decision is
 taken while both nodes are still near VDD and the tail has only just turned
 on, so the NMOS pair works at a small overdrive, where its current-factor
-mismatch counts little, and the latch PMOS devices are still off. The other
-contributors therefore add about 2.8 mV in quadrature over the 1000
-samples (11.15 squared less 10.80 squared), and the pair's threshold is almost the whole offset.
+mismatch counts little, and the latch PMOS devices are still off.
 
-A mismatch search costs 13 transients. The spec group of the CI run, with the
-40 offset samples and the supply-step searches at five corners, took 97 s on
-8 cores, and ``make mc RUNS=1000`` took 17 minutes on 8 cores (135 core
-minutes, about 0.6 core seconds a transient).
+A search now costs 13 to 15 transients of 2.7 ns. ``make mc RUNS=1000
+SEED=0`` took 85 minutes with 5 workers on a machine shared with other
+runs, and 351 core minutes in all, about 1.6 core seconds a transient
+including the threshold probes.
 
 3. Supply step
 ==============
 
-The table below gives the shifts of the CI run of
+The table below gives the shifts of the same run of
 ``signoff run signoff/sense_amp.toml`` on the extracted cell, with the
 nominal sample at each corner.
 
@@ -140,26 +135,26 @@ nominal sample at each corner.
      - shift_mv, rising step
      - shift_mv, falling step
    * - tt
-     - -0.195
-     - 0.391
-   * - ss
-     - 999
-     - 999
-   * - ff
      - -0.391
      - 0.391
-   * - sf
+   * - ss
+     - -0.391
+     - 0.488
+   * - ff
      - -0.195
+     - 0.391
+   * - sf
+     - -0.391
      - 0.391
    * - fs
-     - -0.195
+     - -0.391
      - 0.391
 
-At tt, ff, sf and fs the step moves the offset by one or two steps of the
-search grid (0.195 mV), against a limit of 10 mV. At ss the search with the
-falling step prints 999, so the row is unmet and stays in signoff/pending.
-With the sizes of attempt 3 every search at ss failed, the one without a step
-too. The cause is the metastable window of section 4, not the step.
+At every corner the step moves the offset by one to three steps of the
+search grid (0.195 mV, or half of it where a retry took the crossing),
+against a limit of 10 mV, so the row is met. At ss the offsets are -6.97 mV
+without a step, -7.36 mV with the rising step and -6.48 mV with the falling
+step, which is the search that printed 999 under the old rule.
 
 4. Metastable window
 ====================
@@ -223,17 +218,21 @@ searches at 999 (3.3%). The window is therefore a design figure of the cell,
 and the sizing flow (doc/sizing.rst) reports it beside delay and energy for
 every device it sweeps. The chosen sizes bring the window on the schematic
 to 0.005 uV at tt and 10.9 uV at ss, and 1000 samples of the extracted cell
-hold no failed search. At ss the window still exceeds what the last trials
-of a search avoid, so the falling-step search fails there.
+hold no failed search. At ss the window still exceeded what the last
+trials of a search avoid, so the falling-step search failed there. This
+section describes the search as it was before the repair of section 1. Since
+then a trial inside the window is retried instead of voiding the search, so
+the window no longer constrains the sizes, and attempt 5 moved the cell back
+towards the lowest energy (doc/sense_amp_attempts.rst, section 7).
 
 5. Runs for the review findings
 ===============================
 
 The runs below show the state of the findings of doc/design_review.rst that
 concern these benches. Each names its command, and the figures are for the
-extracted cell unless the command says otherwise. The runs for DR-2 were made
-on the sizes of attempt 3, before the sizing flow changed the cell, and were
-not repeated on the chosen sizes.
+extracted cell unless the command says otherwise. The DR-2 runs at tt and ff
+and the mux run were made on the sizes of attempt 3 and were not repeated;
+the DR-2 run at ss was made on the sizes of attempt 5.
 
 .. list-table::
    :header-rows: 1
@@ -245,42 +244,45 @@ not repeated on the chosen sizes.
    * - DR-2 (offset)
      - ``signoff sim signoff/sense_amp.toml offset --corner C --at e_sae=E``
        for C in tt, ff and ss and E in 20p, 50p and 100p (40 samples each)
-     - At tt the 3-sigma bounds are -36.29 and 26.85 mV with both 20 ps and
-       50 ps edges, the same to every digit, so no sample moved by a grid
-       step. With 100 ps one sample printed 999 (section 4). At ff the
-       bounds agree to every digit at 20 and 50 ps, and at 100 ps the
-       highest sample moved by one grid step (18.42 to 18.61 mV). At ss
-       every search printed 999 at every edge, so the offset part of DR-2
-       cannot be shown there and stays open.
+     - At tt the 3-sigma bounds were -36.29 and 26.85 mV with both 20 ps and
+       50 ps edges, the same to every digit. At ff the bounds agreed to every
+       digit at 20 and 50 ps, and at 100 ps the highest sample moved by one
+       grid step. At ss, on the sizes of attempt 5 with the repaired search,
+       the bounds are -37.06 and 28.22 mV (20 ps), -37.06 and 28.21 mV
+       (50 ps) and -37.10 and 28.25 mV (100 ps). No sample moves by more than
+       0.1 mV against the 50 ps edge and no search prints 999.
    * - DR-2 (mux)
      - ``signoff sim signoff/sense_amp.toml offset --corner tt --at mux_mm=1``
      - Sigma 10.71 mV against 10.52 mV on the same cell samples, within
        the sampling scatter of a 40-sample sigma (about 11%). See the table
        below.
-   * - DR-6
+   * - DR-6, DR-12
      - ``signoff run signoff/sense_amp.toml`` (fault decision_swapped and
-       the ss supply-step run)
-     - The fault prints 999 at all five corners. Signoff does not count it
-       as caught, because the clean row already fails at ss, so the fault
-       stays pending. The falling step at ss is run in every CI run and
-       prints 999 (section 4).
+       the ss supply-step run), on the sizes of attempt 5 in a copy of the
+       project
+     - The clean supply-step row is met at every corner, and with Q and Q_N
+       exchanged both shifts print 999 at all five corners, so signoff counts
+       the fault as caught.
    * - DR-9
      - ``make mc RUNS=1000 SEED=0``
-     - 40.65 mV for the chosen sizes, over the design target of 36 mV, so
-       DR-9 stays open.
+     - 42.89 mV (mean -7.96 mV, sigma 11.65 mV) on the sizes of attempt 5, over
+       the design target of 36 mV, so DR-9 stays open and
+       gulrow:r1:mc_target stays pending
    * - DR-11
      - tests/test_offset_bench.py::test_sample_is_kept_across_trials
      - For one sample the decision at nine splits 1 mV apart around its
        offset changes exactly once, and the drawn threshold of MN1 is equal
        before the first and after the last trial.
-   * - DR-12
-     - tests/test_offset_bench.py::test_swapped_decision_prints_999 and
-       the fault decision_swapped
-     - With Q and Q_N exchanged the ends decide the wrong way and the bench
-       prints 999, at every corner in the fault run.
    * - DR-13
      - tests/test_offset_bench.py::test_sae_held_low_prints_999
      - With SAE held low no trial counts and the bench prints 999.
+   * - DR-16
+     - tests/test_offset_bench.py::test_weak_cell_prints_999 and
+       test_crossing_inside_the_window_is_found, and ``make mc RUNS=1000
+       SEED=0``
+     - The weak cell prints 999, the crossing put inside the window of a
+       1 ns decision is found within one grid step, and ``make mc RUNS=1000 SEED=0`` on the sizes of attempt 5 has no
+       search at 999
 
 The run with the read mux's mismatch switched on draws the same cell samples
 (section 1), so the two rows below differ only by the mux.
@@ -289,10 +291,10 @@ The run with the read mux's mismatch switched on draws the same cell samples
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Run at tt, 40 samples
+   * - Run at tt, 40 samples, sizes of attempt 3
      - 3-sigma bounds (mV)
      - Sigma (mV)
-   * - mux with mm_ok 0 (CI run)
+   * - mux with mm_ok 0
      - -36.29 to 26.85
      - 10.52
    * - mux with mm_ok 1
@@ -309,7 +311,7 @@ whose devices will carry mm_ok=1 in the array.
 
 latch_nmos_skew draws MN1 0.4 um long against 0.18 um for MN2, taking the
 extra length from the centre tail diffusion so that every other device keeps
-its place. In the CI run of the sizes of attempt 3 the 40 samples gave
-3-sigma bounds of -1083.8 and 1428.4 mV, because the skew moves part of the samples beyond the bracket and
-their searches print 999, which the summary keeps, so spec:offset fails.
-decision_swapped is described under DR-6 and DR-12 above.
+its place. On the sizes of attempt 5 the 40 samples gave a lower 3-sigma
+bound of -55.33 mV, so spec:offset fails. tail_shrunk narrows the tail from
+0.84 to 0.6 um and fails spec:delay. decision_swapped is described under
+DR-6 and DR-12 above. All three were caught in the run of section 2.

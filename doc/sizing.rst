@@ -1,6 +1,6 @@
-==================================
+===================================
 Sizing of the Latch Sense Amplifier
-==================================
+===================================
 
 1. Flow
 =======
@@ -128,16 +128,19 @@ is kept.
 5. Chosen point
 ===============
 
-The sweeps show that no single size brings the energy at ff within 80 fJ
-after extraction while the delay at ss holds, and that every size that
-narrows the window costs energy. The sizes of attempt 3, chosen for the
-lowest energy, left a window of 1.2 uV at tt, and ``make mc RUNS=1000 SEED=0``
-on that cell found 33 of 1000 offset searches at 999 (3.3%). The sign-off
-offset row then held only because its 40 seeds missed the window. The chosen
-point widens the access device, the latch PMOS, the output NMOS and the tail
-switch, which moves the window at tt from 1.2 uV to 0.005 uV and at ss from
-147 uV to 10.9 uV. The extracted runs of each candidate are recorded in
-doc/sense_amp_attempts.rst, section 6.
+The sweeps of sections 3 and 4 and their plots were made on the sizes of
+attempt 4, when a trial inside the metastable window still voided an offset
+search. That rule made the window a design figure, and attempt 4 widened the
+access device, the latch PMOS, the output NMOS and the tail switch to narrow
+it, at 4.0 fJ at ff (doc/sense_amp_attempts.rst, section 6). The offset
+search now retries such a trial one final step either side
+(doc/sense_amp_offset.rst, section 1), so the window no longer constrains
+the sizes. The sweeps were run again with ``make sizing`` on the sizes of
+attempt 4 and gave the same trades per 0.1 um as above. The cell was then
+moved to the lowest energy at ff that keeps 10 ps of delay margin at ss,
+point by point on the extracted cell (doc/sense_amp_attempts.rst, section 7,
+attempt 5). The trio sweep is now two sweeps, one for MPP1 and MPP2 and one
+for MPE, because MPE is drawn narrower than the precharge pair.
 
 The final sizes are listed below.
 
@@ -154,42 +157,45 @@ The final sizes are listed below.
      - 0.18
      - 1
    * - MNT
-     - 1.2
+     - 0.84
      - 0.13
      - 2
    * - MP1, MP2
-     - 1.0
+     - 0.45
      - 0.13
      - 1
    * - MPH
-     - 1.2
+     - 0.3
      - 0.13
      - 2
-   * - MPP1, MPP2, MPE
+   * - MPP1, MPP2
      - 0.25
      - 0.13
      - 1
+   * - MPE
+     - 0.15
+     - 0.13
+     - 1
    * - MPQ, MPQN
-     - 1.0
+     - 1.1
      - 0.13
      - 1
    * - MNQ, MNQN
-     - 0.3
+     - 0.15
      - 0.13
      - 1
 
-The cell with these sizes went through ``signoff run signoff/sense_amp.toml``
-again. DRC, LVS, extraction, area (39.984 um2) and pitch pass, delay at ss
-is 281.5 ps, the offset over the 40 sign-off samples is 35.11 mV, and the
-faults are caught except decision_swapped. Energy at ff is 89.6 fJ and the
-supply step at ss prints 999 for the falling step, so both rows stay in
-signoff/pending as unmet.
+A whole run of ``signoff run signoff/sense_amp.toml`` on these sizes, in a
+copy of the project, passed DRC, LVS, extraction, area (39.984 um2) and
+pitch, gave 288.3 ps of delay at ss, 37.3 mV of offset over the 40 sign-off
+samples and at most 0.49 mV of supply-step shift. Energy at ff is 83.96 fJ,
+so the energy row stays in signoff/pending as unmet.
 
 6. Energy budget
 ================
 
 The table below sets the energy budget of Gulrow Architecture, section 3.2
-beside the terms that the sense bench prints at ff for the chosen sizes, on
+beside the terms that the sense bench prints at ff for the sizes of attempt 4, on
 the schematic (data 1, the worse of the two data values).
 
 .. list-table::

@@ -108,9 +108,9 @@ def test_crossing_inside_the_window_is_found(tmp_path):
     """The crossing is put on the first bisection trial, inside the window of a 1 ns decision.
 
     A second search decided 5 ns after SAE, with SAE held high that long and 20
-    halvings, gives the reference crossing of the nominal cell at ss.
+    halvings, gives the reference crossing of the nominal cell at tt.
     """
-    process, vdd, temp, passives = corners()["ss"]
+    process, vdd, temp, passives = corners()["tt"]
     reference = {"vdd": vdd, "t_decide": "5n", "t_hold": "6n", "bisections": 20}
     text = spice.deck(BENCHES / "offset.sp", schematic(), process, reference, temp, passives=passives)
     crossing = spice.run(text, tmp_path / "reference")["offset_mv"][0]

@@ -141,8 +141,8 @@ def test_every_sweep_holds_the_toml_point(params, entry):
 
 
 def test_toml_sizes_that_differ_within_a_sweep_fail(fresh):
-    fresh["devices"]["MPE"]["w"] = 0.3
-    with pytest.raises(common.SizingError, match="MPP1, MPP2, MPE differ in w"):
+    fresh["devices"]["MPP2"]["w"] = 0.3
+    with pytest.raises(common.SizingError, match="MPP1, MPP2 differ in w"):
         devices.base_value(stage.SWEEPS[2], fresh)
 
 
