@@ -46,7 +46,7 @@ def test_ports_labelled_on_metal(cell):
             assert region(cell, metal).interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
             found.setdefault(shape.text.string, []).append(metal)
     assert sorted(found) == sorted(circuit.PORTS)
-    assert found["BL"] == ["Metal2"] and found["Q"] == ["Metal2"] and found["SAE"] == ["Metal3"]
+    assert found["BL"] == ["Metal2"] and found["Q"] == ["Metal2"] and found["SAE"] == ["Metal4"]
 
 
 def test_halves_mirror(cell):

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from ..tech.mos import Gate
-from ..tech.route import stack, wire
+from ..tech.route import control_line, stack, wire
 from .column_strip import output
 
 
@@ -33,14 +33,11 @@ def route_half(half, nmos, pmos, link):
     wire(half, "Metal1", p_drain["x"], link, p_drain["x"], p_drain["strap"][0], "BL")
 
 
-def route_access(sketch, pmos_halves, width):
-    """Both access heads up to the SAE_N line on Metal3 across the cell."""
+def route_access(sketch, pmos_halves, width, layer="Metal3"):
+    """Both access heads up to the SAE_N line across the cell."""
     heads = [p for half in pmos_halves for p in half["gates"] if p["gate"].net == "SAE_N"]
     y = sum(heads[0]["head"]) / 2
-    for placed in heads:
-        stack(sketch, placed["head_x"], y, "Metal1", "Metal3", "SAE_N")
-    wire(sketch, "Metal3", 0.1, y, width - 0.1, y, "SAE_N")
-    sketch.pin("Metal3", width / 2 - 0.2, y - 0.1, width / 2 + 0.2, y + 0.1, "SAE_N")
+    control_line(sketch, [placed["head_x"] for placed in heads], y, "SAE_N", width, layer)
 
 
 def route_source(sketch, pmos_halves, y):

@@ -4,7 +4,7 @@
 
 from ..tech import rules as r
 from ..tech.mos import CONTACTED, Gate
-from ..tech.route import stack, wire
+from ..tech.route import control_line, stack, wire
 
 COMB = r.Gat_a                        # poly bar joining the three gates above the island
 
@@ -22,7 +22,7 @@ def island(devices, plan):
     return nets, gates, [0.0, spread, spread, 0.0]
 
 
-def route(sketch, half, trio, pmos, ring, width, height):
+def route(sketch, half, trio, pmos, ring, width, height, layer="Metal3"):
     """Comb and heads on PRE_N, supply straps up, BL down to the latch drain and out to the top edge."""
     left, right = trio["diffusions"][0]["left"], trio["diffusions"][-1]["right"]
     bottom = trio["gates"][0]["bottom"]
@@ -42,9 +42,7 @@ def route(sketch, half, trio, pmos, ring, width, height):
         x = x0 + CONTACTED / 2
         sketch.box("Cont", x - r.Cnt_a / 2, y - r.Cnt_a / 2, x + r.Cnt_a / 2, y + r.Cnt_a / 2)
         sketch.box("Metal1", x0, bottom, x0 + CONTACTED, bottom + CONTACTED, "PRE_N")
-        stack(sketch, x, y, "Metal1", "Metal3", "PRE_N")
-    wire(sketch, "Metal3", 0.1, y, width - 0.1, y, "PRE_N")
-    sketch.pin("Metal3", width / 2 - 0.2, y - 0.1, width / 2 + 0.2, y + 0.1, "PRE_N")
+    control_line(sketch, [x0 + CONTACTED / 2 for x0 in (head_left, width - head_right)], y, "PRE_N", width, layer)
 
     # left half: supply strap up, BL to the latch drain below and to the top edge
     vdd, bl = trio["diffusions"][0], trio["diffusions"][1]

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from ..tech.mos import Gate
-from ..tech.route import stack, wire
+from ..tech.route import control_line
 
 
 def fingers(devices, plan):
@@ -15,11 +15,8 @@ def fingers(devices, plan):
     return Gate("MNTa", "SAE", w, tail["l"], "down", reach, shift, "tail_switch"), Gate("MNTb", "SAE", w, tail["l"], "down", reach, -shift, "tail_switch")
 
 
-def route(sketch, nmos, width):
-    """Both finger heads up to the SAE line on Metal3 across the cell."""
+def route(sketch, nmos, width, layer="Metal3"):
+    """Both finger heads up to the SAE line across the cell."""
     heads = [p for p in nmos["gates"] if p["gate"].net == "SAE"]
     y = sum(heads[0]["head"]) / 2
-    for placed in heads:
-        stack(sketch, placed["head_x"], y, "Metal1", "Metal3", "SAE", pad="wide")
-    wire(sketch, "Metal3", 0.1, y, width - 0.1, y, "SAE")
-    sketch.pin("Metal3", width / 2 - 0.2, y - 0.1, width / 2 + 0.2, y + 0.1, "SAE")
+    control_line(sketch, [placed["head_x"] for placed in heads], y, "SAE", width, layer, pad="wide")

@@ -14,6 +14,8 @@ DRAWING = {
     "Via1":       (19, 0),
     "Via2":       (29, 0),
     "Metal3":     (30, 0),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),
     "NWell":      (31, 0),
     "PWell":      (46, 0),
     "TopMetal1":  (126, 0),
@@ -24,13 +26,15 @@ PIN = {
     "Metal1": (8, 2),
     "Metal2": (10, 2),
     "Metal3": (30, 2),
+    "Metal4": (50, 2),
 }
 
 TEXT = {
     "Metal1": (8, 25),
     "Metal2": (10, 25),
     "Metal3": (30, 25),
+    "Metal4": (50, 25),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3"]
-CUTS = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUTS = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}

@@ -207,14 +207,12 @@ PMOS = strip_template("pmos")
 # ------------------------------------------------------------------------------
 
 def via(sketch, lower, x, y, net=None, upper_pad=None):
-    """A single cut from Metal1 to Metal2 ("Via1") or Metal2 to Metal3 ("Via2") centred at (x, y), with end-cap pads."""
+    """A single cut from Metal1, Metal2 or Metal3 to the metal above, centred at (x, y), with end-cap pads."""
     half = r.V1_a / 2
-    if lower == "Metal1":
-        cut, upper = "Via1", "Metal2"
-    elif lower == "Metal2":
-        cut, upper = "Via2", "Metal3"
-    else:
+    cuts = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4")}
+    if lower not in cuts:
         raise ValueError(f"no via above {lower}")
+    cut, upper = cuts[lower]
     sketch.box(cut, x - half, y - half, x + half, y + half)
     pad = half + r.Mn_c1
     sketch.box(lower, x - pad, y - pad, x + pad, y + pad, net)

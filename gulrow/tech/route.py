@@ -1,12 +1,12 @@
 # ==============================================================================
-# route.py  Wires and via stacks on Metal1 to Metal3
+# route.py  Wires and via stacks on Metal1 to Metal4
 # ==============================================================================
 
 from . import rules as r
 from .mos import via
 
-WIDTH = {"Metal1": r.M1_a, "Metal2": r.Mn_a, "Metal3": r.Mn_a}
-ORDER = ["Metal1", "Metal2", "Metal3"]
+WIDTH = {"Metal1": r.M1_a, "Metal2": r.Mn_a, "Metal3": r.Mn_a, "Metal4": r.Mn_a}
+ORDER = ["Metal1", "Metal2", "Metal3", "Metal4"]
 
 
 def wire(sketch, layer, x0, y0, x1, y1, net, width=None):
@@ -41,3 +41,11 @@ def stack(sketch, x, y, low, high, net, pad="tall"):
     across, along = (PAD / 2, LONG / 2) if pad == "tall" else (LONG / 2, PAD / 2)
     for layer in layers[1:-1]:
         sketch.box(layer, x - across, y - along, x + across, y + along, net)
+
+
+def control_line(sketch, taps, y, net, width, layer="Metal3", pad="tall"):
+    """A control line across the whole cell at y, fed from Metal1 taps at (x, y), labelled at the axis."""
+    for x in taps:
+        stack(sketch, x, y, "Metal1", layer, net, pad=pad)
+    wire(sketch, layer, 0.1, y, width - 0.1, y, net)
+    sketch.pin(layer, width / 2 - 0.2, y - WIDTH[layer] / 2, width / 2 + 0.2, y + WIDTH[layer] / 2, net)
