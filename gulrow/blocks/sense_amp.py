@@ -125,16 +125,17 @@ def build_sketch(params, kit="ihp-sg13g2"):
     head_top = max(p["head"][1] for p in nmos["gates"] if p["gate"].head == "up")
     link = head_top + r.M1_b + r.M1_a / 2 + 0.01
 
+    lines = plan["control_metal"]
     diff_pair.route_dummies(half, nmos, ring)
-    diff_pair.route_tail(sketch, nmos, tail_track)
+    diff_pair.route_tail(sketch, nmos, tail_track, plan["tail_metal"])
     diff_pair.route_cross(sketch, nmos, low_track)
-    tail_switch.route(sketch, nmos, width, plan["control_metal"])
+    tail_switch.route(sketch, nmos, width, lines["SAE"])
     column_strip.route_outputs(half, nmos, pmos, low_track)
     column_strip.route_supplies(half, nmos, pmos, ring, plan["source_jog"])
     latch.route_half(half, nmos, pmos, link)
-    latch.route_access(sketch, [pmos, pmos_right], width, plan["control_metal"])
+    latch.route_access(sketch, [pmos, pmos_right], width, lines["SAE_N"])
     latch.route_source(sketch, [pmos, pmos_right], plan["pmos_y"] + 0.5)
-    precharge.route(sketch, half, trio, pmos, ring, width, height, plan["control_metal"])
+    precharge.route(sketch, half, trio, pmos, ring, width, height, lines["PRE_N"])
 
     sketch.extend(half)
     sketch.extend(half.mirrored(centre, SWAP))
