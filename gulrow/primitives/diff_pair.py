@@ -58,7 +58,7 @@ def route_cross(sketch, nmos, track):
 
     for head, net in ((right, "BL"), (left, "BLB")):
         stack(sketch, head["head_x"], y_head, "Metal1", "Metal2", net)
-        wire(sketch, "Metal2", head["head_x"], y_head, head["head_x"], turn, net)
+        wire(sketch, "Metal2", head["head_x"], y_head, head["head_x"], turn, net, width=PAD)
 
     wire(sketch, "Metal2", right["head_x"], turn, right["head_x"], track, "BL")
     wire(sketch, "Metal2", right["head_x"], track, drains["BL"]["x"], track, "BL")
