@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff mc sizing crossings compare clean
+.PHONY: all setup netlist test check-structure signoff sizes mc sizing crossings compare clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -51,6 +51,10 @@ check-structure: $(SETUP)
 
 signoff:
 	signoff run signoff/sense_amp.toml
+
+JOBS ?= 2
+sizes: all
+	$(PYTHON) -m gulrow.sizes --jobs $(JOBS)
 
 RUNS ?= 40
 SEED ?= 0

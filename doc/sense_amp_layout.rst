@@ -172,3 +172,149 @@ check runs in ``make test`` after the build, and the planted faults
 guard_ring_missing and dummy_missing must make it fail. Both faults and the
 clean cell were run with the check in copies of the project, but not through
 ``signoff run``.
+
+7. Accepted device sizes
+========================
+
+Each primitive holds a range for every device that it places and refuses a
+size outside it before anything is drawn. The refusal is a ValueError that
+names the device, the size and the accepted range (for example "diff_pair: MN1
+w = 1.75 um is outside the accepted range, which is 1.5 to 1.65 um"). Widths
+are total widths as the parameter file gives them, so each finger of MNT and
+MPH is half of the value. Several limits depend on the neighbouring devices,
+and the ranges hold with every other device at its parameter file size. The
+table below gives each range and the rule that bounds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 9 5 44
+
+   * - Primitive
+     - Devices
+     - W (um)
+     - L (um)
+     - nf
+     - Bound
+   * - diff_pair
+     - MN1, MN2
+     - 1.50 to 1.65
+     - 0.18
+     - 1
+     - Under 1.50 um, the lowest contact row of the tail diffusions stands
+       closer than M1.b to the gate heads below the strip, and at 1.66 um a
+       fifth row starts as low again. A shorter gate brings the dummy heads
+       within Gat.b of the latch gates, and a longer one pushes the PMOS row
+       into the n-well tie of the ring (Act.b, pSD.d1).
+   * - tail_switch
+     - MNT
+     - 0.60 to 2.68
+     - 0.13
+     - 2
+     - A finger under 0.30 um lengthens the NMOS strip, which pushes the
+       PMOS row into the n-well tie. A 1.34 um finger ends Gat.b below the
+       output gate head above the strip, and a 1.49 um finger fails Gat.b
+       there.
+   * - latch
+     - MP1, MP2
+     - 0.45 to 1.115
+     - 0.13
+     - 1
+     - Under 0.45 um the TAIL_P contact pad ends below the via stack of the
+       TAIL_P bar, which leaves TAIL_P open (M1.b, M1.d and LVS). Over
+       1.115 um the trio has no room above the PMOS row.
+   * - latch
+     - MPH
+     - 0.30 to 0.88
+     - 0.13
+     - 2
+     - A finger as wide as the latch PMOS (0.45 um) moves its head closer
+       than M1.b to the BL link in the row gap.
+   * - precharge
+     - MPP1, MPP2, MPE
+     - 0.15 to 0.265
+     - 0.13
+     - 1
+     - Over 0.265 um the trio moves down into the PMOS row.
+   * - column_strip
+     - MNQ, MNQN
+     - 0.15 to 1.50
+     - 0.13
+     - 1
+     - A wider output NMOS would be taller than the latch pair.
+   * - column_strip
+     - MPQ, MPQN
+     - 0.765 to 1.115
+     - 0.13
+     - 1
+     - Under 0.765 um the pSD of the PMOS row ends closer than pSD.b to the
+       pSD of the trio. Over 1.115 um the trio has no room.
+
+Contacts are centred on the 5 nm grid. A diffusion an odd number of grid
+steps tall (an MNT finger of 0.415 um, for example) has its contact column
+moved down by 2.5 nm, because a contact centred half a step off is written
+as a 0.155 um bar and fails CntB.h1.
+
+``make sizes`` builds the cell once for every size set, each in its own
+folder under build/sizes/, and runs ``signoff run signoff/sense_amp.toml
+--only drc,lvs`` on it. Each set changes one device group from the parameter
+file to the least, middle or greatest value of its range. A set passes when both DRC and LVS pass, and a missing or unreadable
+report counts as a failure. Two sets run at a time unless ``JOBS`` is given.
+
+One run of ``make sizes`` built 25 size sets in 6.4 minutes with two runs at
+a time, and all 25 passed DRC and LVS. The table below gives the sizes of
+that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Devices
+     - Least (um)
+     - Middle (um)
+     - Greatest (um)
+     - DRC and LVS
+   * - MN1, MN2 W
+     - 1.50
+     - 1.575
+     - 1.65
+     - pass
+   * - MN1, MN2 L
+     - 0.18
+     - 0.18
+     - 0.18
+     - pass
+   * - MNT W
+     - 0.60
+     - 1.64
+     - 2.68
+     - pass
+   * - MNQ, MNQN W
+     - 0.15
+     - 0.825
+     - 1.50
+     - pass
+   * - MP1, MP2 W
+     - 0.45
+     - 0.78
+     - 1.115
+     - pass
+   * - MPH W
+     - 0.30
+     - 0.59
+     - 0.88
+     - pass
+   * - MPP1, MPP2 W
+     - 0.15
+     - 0.21
+     - 0.265
+     - pass
+   * - MPE W
+     - 0.15
+     - 0.21
+     - 0.265
+     - pass
+   * - MPQ, MPQN W
+     - 0.765
+     - 0.94
+     - 1.115
+     - pass

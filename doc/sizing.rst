@@ -284,9 +284,10 @@ The Monte Carlo sigma is 0.75 to 0.8 of the Pelgrom sigma at every size. A
 size that the generator draws has not been through the kit DRC unless it is
 chosen. Two were tried after extraction and fail it: W 1.75 um (M1.b in the
 NMOS row) and L 0.20 um (off the 0.56 um placement grid, with NW.c, pSD.e,
-Act.b and Cnt.g1 errors at the ring). The generator does not refuse them yet,
-which tests/test_sense_amp_layout.py keeps as a listed miss. A longer latch
-NMOS also slows the latch, and at L 0.28 um searches fail on the window.
+Act.b and Cnt.g1 errors at the ring). The generator now refuses both, because
+it accepts the latch NMOS only from 1.50 to 1.65 um wide and only 0.18 um long
+(Sense Amplifier Floorplan, section 7). A longer latch NMOS also slows the
+latch, and at L 0.28 um searches fail on the window.
 The latch NMOS therefore stays at 1.5 um by 0.18 um.
 
 8. Offset of the chosen cell

@@ -69,3 +69,27 @@ def test_ring_needs_room_for_side_ties():
         guard_ring.draw(6.72, 5.95, 0.6)
     with pytest.raises(ValueError, match="no room"):
         guard_ring.draw(6.72, 5.95, 5.5)
+
+
+@pytest.mark.parametrize("primitive, names, key, value, accepted", [
+    (diff_pair,    ["MN1", "MN2"],   "w", 1.49,  "1.5 to 1.65 um"),
+    (diff_pair,    ["MN1", "MN2"],   "l", 0.17,  "exactly 0.18 um"),
+    (tail_switch,  ["MNT"],          "w", 0.30,  "0.6 to 2.68 um"),
+    (latch,        ["MP1", "MP2"],   "w", 0.40,  "0.45 to 1.115 um"),
+    (latch,        ["MPH"],          "w", 0.90,  "0.3 to 0.88 um"),
+    (precharge,    ["MPE"],          "w", 0.30,  "0.15 to 0.265 um"),
+    (column_strip, ["MPQ", "MPQN"],  "w", 0.50,  "0.765 to 1.115 um"),
+    (column_strip, ["MNQ", "MNQN"],  "l", 0.18,  "exactly 0.13 um"),
+])
+def test_refuses_size_outside_its_range(fresh, primitive, names, key, value, accepted):
+    primitive.check(fresh["devices"])
+    for name in names:
+        fresh["devices"][name][key] = value
+    with pytest.raises(SizeError, match=f"{names[0]} {key} = {value:g} um is outside the accepted range, which is {accepted}"):
+        primitive.check(fresh["devices"])
+
+
+def test_refuses_finger_count_outside_its_range(fresh):
+    fresh["devices"]["MNT"]["nf"] = 4
+    with pytest.raises(SizeError, match="MNT nf = 4 is outside the accepted range, which is exactly 2"):
+        tail_switch.check(fresh["devices"])

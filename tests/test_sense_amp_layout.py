@@ -84,9 +84,9 @@ def test_committed_netlist_is_generated(params):
     assert committed == netlist.subckt("sense_amp", circuit.PORTS, circuit.devices(params), sense_amp.COMMAND)
 
 
-def test_wider_latch_still_builds(fresh):
+def test_widest_accepted_latch_builds(fresh):
     for name in ("MN1", "MN2"):
-        fresh["devices"][name]["l"] = 0.23
+        fresh["devices"][name]["w"] = 1.65
     design = sense_amp.build_design(fresh)
     assert len(design.virtual_instances) == 5
 
@@ -96,23 +96,19 @@ def test_kit_name_refused(params):
         sense_amp.build_design(params, kit="nokit")
 
 
-def test_nmos_row_clear_of_the_well(fresh):
-    """1.75 um latch NMOS stay NW_d clear of the well; 2.0 um would not and must be refused."""
-    for width, fits in ((1.75, True), (2.0, False)):
-        for name in ("MN1", "MN2"):
-            fresh["devices"][name]["w"] = width
-        if fits:
-            sense_amp.strips(fresh)
-        else:
-            with pytest.raises(ValueError, match="NW_d"):
-                sense_amp.strips(fresh)
+def test_nmos_row_clear_of_the_well(fresh, monkeypatch):
+    """Behind the range checks, the floorplan refuses a 2.0 um latch NMOS that would reach within NW_d of the well."""
+    monkeypatch.setattr(sense_amp, "PRIMITIVES", ())
+    for name in ("MN1", "MN2"):
+        fresh["devices"][name]["w"] = 2.0
+    with pytest.raises(ValueError, match="NW_d"):
+        sense_amp.strips(fresh)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the generator draws these latch NMOS sizes, but the kit DRC "
-                   "finds M1.b at 1.75 um wide and NW.c, pSD.e, Act.b and Cnt.g1 at 0.20 um long (doc/sizing.rst, section 7)")
-@pytest.mark.parametrize("key, value", [("w", 1.75), ("l", 0.20)])
-def test_latch_sizes_the_kit_drc_rejects_are_refused(fresh, key, value):
+@pytest.mark.parametrize("key, value, words", [("w", 1.75, "1.5 to 1.65 um"), ("l", 0.20, "exactly 0.18 um")])
+def test_latch_sizes_the_kit_drc_rejects_are_refused(fresh, key, value, words):
     for name in ("MN1", "MN2"):
         fresh["devices"][name][key] = value
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=f"diff_pair: MN1 {key} = .* accepted range, which is {words}"):
         sense_amp.build_design(fresh)
+

@@ -19,6 +19,7 @@ from . import sense_amp_circuit as circuit
 PARAMETERS = pathlib.Path(__file__).resolve().parent / "sense_amp.toml"
 COMMAND = "make netlist"
 BREAK = r.Act_b                       # space between the two PMOS halves
+PRIMITIVES = (diff_pair, tail_switch, latch, precharge, column_strip)
 
 
 def load(path=PARAMETERS):
@@ -49,6 +50,8 @@ def mirror(geometry, axis):
 def strips(params):
     """The NMOS strip, the left PMOS half and the trio island, each with its origin (um)."""
     devices, plan = params["devices"], params["floorplan"]
+    for primitive in PRIMITIVES:
+        primitive.check(devices)
     width, height = column_strip.frame(params["cell"])
     centre = width / 2
 

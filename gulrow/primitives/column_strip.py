@@ -6,8 +6,19 @@ import numpy as np
 
 from ..tech import grids, rules as r
 from ..tech.sketch import nm
-from ..tech.mos import Gate
+from ..tech.mos import Accepted, Gate, check_accepted
 from ..tech.route import stack, wire
+
+# An output NMOS over 1.50 um would be taller than the latch pair. The pSD of
+# an output PMOS under 0.765 um ends closer than pSD.b to the trio's pSD, and
+# over 1.115 um the trio has no room.
+OUTPUT_N = Accepted(w=(0.15, 1.50), l=(0.13, 0.13), nf=1)
+OUTPUT_P = Accepted(w=(0.765, 1.115), l=(0.13, 0.13), nf=1)
+RANGES = {"MNQ": OUTPUT_N, "MNQN": OUTPUT_N, "MPQ": OUTPUT_P, "MPQN": OUTPUT_P}
+
+
+def check(devices):
+    check_accepted("column_strip", devices, RANGES)
 
 
 def frame(cell):

@@ -3,8 +3,20 @@
 # ==============================================================================
 
 from ..tech import rules as r
-from ..tech.mos import Gate
+from ..tech.mos import Accepted, Gate, check_accepted
 from ..tech.route import PAD, path, stack, wire
+
+# Under 1.50 um the lowest contact row of the tail diffusions comes closer
+# than M1.b to the dummy and tail heads below the strip, and at 1.66 um a
+# fifth row starts as low again. A length other than 0.18 um moves the heads
+# below the strip closer than Gat.b (shorter) or the PMOS row into the n-well
+# tie of the ring (longer).
+PAIR = Accepted(w=(1.50, 1.65), l=(0.18, 0.18), nf=1)
+RANGES = {"MN1": PAIR, "MN2": PAIR}
+
+
+def check(devices):
+    check_accepted("diff_pair", devices, RANGES)
 
 
 def segment(devices, plan):

@@ -2,9 +2,20 @@
 # latch.py  Cross-coupled latch PMOS half with its access device
 # ==============================================================================
 
-from ..tech.mos import Gate
+from ..tech.mos import Accepted, Gate, check_accepted
 from ..tech.route import control_line, stack, wire
 from .column_strip import output
+
+# Under 0.45 um the TAIL_P pad ends below the via stack of the TAIL_P bar
+# (M1.b, M1.d and an open TAIL_P). Over 1.115 um the trio has no room. An
+# access finger as wide as the latch PMOS moves its head within M1.b of the
+# BL link.
+LATCH = Accepted(w=(0.45, 1.115), l=(0.13, 0.13), nf=1)
+RANGES = {"MP1": LATCH, "MP2": LATCH, "MPH": Accepted(w=(0.30, 0.88), l=(0.13, 0.13), nf=2)}
+
+
+def check(devices):
+    check_accepted("latch", devices, RANGES)
 
 
 def pmos_half(devices, plan):

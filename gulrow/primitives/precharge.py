@@ -3,10 +3,18 @@
 # ==============================================================================
 
 from ..tech import rules as r
-from ..tech.mos import CONTACTED, Gate
+from ..tech.mos import CONTACTED, Accepted, Gate, check_accepted
 from ..tech.route import control_line, stack, wire
 
 COMB = r.Gat_a                        # poly bar joining the three gates above the island
+
+# Over 0.265 um the island moves down into the PMOS row.
+TRIO = Accepted(w=(0.15, 0.265), l=(0.13, 0.13), nf=1)
+RANGES = {"MPP1": TRIO, "MPP2": TRIO, "MPE": TRIO}
+
+
+def check(devices):
+    check_accepted("precharge", devices, RANGES)
 
 
 def island(devices, plan):

@@ -2,8 +2,17 @@
 # tail_switch.py  NMOS tail switch, one finger on each side of the pair
 # ==============================================================================
 
-from ..tech.mos import Gate
+from ..tech.mos import Accepted, Gate, check_accepted
 from ..tech.route import control_line
+
+# A finger under 0.30 um lengthens the strip until the PMOS row reaches the
+# n-well tie of the ring. At 1.34 um its end cap stands Gat.b below the output
+# gate head above the strip, and a 1.49 um finger fails Gat.b there.
+RANGES = {"MNT": Accepted(w=(0.60, 2.68), l=(0.13, 0.13), nf=2)}
+
+
+def check(devices):
+    check_accepted("tail_switch", devices, RANGES)
 
 
 def fingers(devices, plan):

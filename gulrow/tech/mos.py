@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import math
 
 import numpy as np
 from laygo2.object.physical import Pin
@@ -32,6 +33,27 @@ def check_size(where, name, value, least):
         raise SizeError(f"{where}: {name} = {value:g} um is under the kit minimum of {least:g} um")
     if not r.on_grid(value):
         raise SizeError(f"{where}: {name} = {value:g} um is off the {r.GRID:g} um grid")
+
+
+@dataclasses.dataclass(frozen=True)
+class Accepted:
+    w: tuple                  # least and greatest total width, um
+    l: tuple                  # least and greatest length, um
+    nf: int
+
+
+def check_accepted(primitive, devices, ranges):
+    """Refuse a device size outside the range that its primitive draws clean."""
+    for name, accepted in ranges.items():
+        size = devices[name]
+        for key in ("w", "l"):
+            low, high = getattr(accepted, key)
+            if not low - 1e-9 <= size[key] <= high + 1e-9:
+                span = f"exactly {low:g} um" if low == high else f"{low:g} to {high:g} um"
+                raise SizeError(f"{primitive}: {name} {key} = {size[key]:g} um is outside the accepted range, "
+                                f"which is {span}")
+        if size["nf"] != accepted.nf:
+            raise SizeError(f"{primitive}: {name} nf = {size['nf']} is outside the accepted range, which is exactly {accepted.nf}")
 
 
 @dataclasses.dataclass
@@ -98,7 +120,12 @@ def contact_rows(height, skip=0):
     """Centre heights of the contacts across a diffusion of the given height."""
     count = int((height - 2 * r.Cnt_c - r.Cnt_a) / PITCH + 1e-9) + 1
     span = (count - 1) * PITCH
-    rows = [height / 2 - span / 2 + n * PITCH for n in range(count)]
+
+    # The first row is moved down onto the 5 nm grid. A diffusion an odd
+    # number of grid steps tall would centre it half a step off, and the
+    # rounded contact is then a 0.155 um bar (CntB.h1).
+    first = math.floor((height / 2 - span / 2) / r.GRID + 1e-6) * r.GRID
+    rows = [first + n * PITCH for n in range(count)]
     return rows[:len(rows) - skip] if skip < len(rows) else rows[:1]
 
 

@@ -36,7 +36,10 @@ extracted cell at the corner crossings of the operating range
 (doc/sense_amp_crossings.rst). `make compare` runs the latch and the
 current-mirror differential amplifier on the same bitline model at all five
 corners and prints one table of delay, energy, static current and offset
-(doc/sense_amp.rst, section 7).
+(doc/sense_amp.rst, section 7). `make sizes` builds the sense amplifier at
+both ends and the middle of every accepted device range, each under
+`build/sizes/`, and passes only if DRC and LVS pass on all of them (Sense
+Amplifier Floorplan, section 7).
 
 `make check-structure` reads every GDS under `build/gds/` and fails unless one
 guard ring surrounds every device, broken only at the well boundary, and a
