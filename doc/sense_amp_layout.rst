@@ -90,18 +90,22 @@ gives the connection of each net.
      - Metal2 from the top edge to the trio strip, Metal1 down to the latch
        PMOS drain and across the row gap to the latch NMOS drain. The gate of
        the other side's latch line and the output gate line of the same side
-       reach the NMOS drain on a Metal2 track over the NMOS strip.
+       reach the NMOS drain on a Metal2 track 1.10 um above the NMOS strip
+       (low_track), clear of the TAIL_N bar.
    * - Q, Q_N
      - Metal2 from the bottom edge through the output NMOS drain to the
        output PMOS drain.
    * - TAIL_N
-     - A Metal3 bar over the NMOS strip across the three tail diffusions.
+     - A Metal2 bar over the NMOS strip across the three tail diffusions.
    * - TAIL_P
      - A Metal2 bar over the PMOS row across the two latch PMOS sources.
    * - SAE, SAE_N, PRE_N
-     - Metal3 lines across the whole width, fed from the contact heads of the
-       tail fingers (below the NMOS strip), the access fingers (in the row
-       gap) and the trio comb (beside the trio strip).
+     - Minimum-width lines across the whole width, SAE and PRE_N on Metal4
+       and SAE_N on Metal3, each stacked straight up from the contact heads
+       of the tail fingers (below the NMOS strip), the access fingers (in
+       the row gap) and the trio comb (beside the trio strip). No two
+       control lines run side by side on one layer, and the layer of each
+       line is set in the floorplan (control_metal).
 
 The two latch connections must cross. Both heads drop on Metal2 alike, and
 the crossing itself is drawn as mirror images on two layers: BL runs on
@@ -114,9 +118,9 @@ which tests/test_sense_amp_layout.py::test_halves_mirror holds.
 
 The crossing leaves BL and BLB with unequal coupling to the nets that swing
 when the latch fires. The table below gives the coupling capacitances of the
-extraction made by ``signoff run signoff/sense_amp.toml --only pex`` (Magic,
-capacitance only), which the offset bench of the next release step must
-account for in the mean offset.
+extraction made by ``signoff extract signoff/sense_amp.toml sense_amp``
+(Magic, capacitance only) on the routes of layout 3 and the sizes of
+attempt 6 (doc/sense_amp_attempts.rst, sections 8 and 9).
 
 .. list-table::
    :header-rows: 1
@@ -127,29 +131,30 @@ account for in the mean offset.
      - BLB (fF)
      - Difference (fF)
    * - TAIL_N
-     - 0.469
-     - 0.560
-     - 0.091
+     - 0.437
+     - 0.343
+     - -0.094
    * - SAE_N
-     - 0.125
-     - 0.172
-     - 0.047
+     - 0.131
+     - 0.196
+     - 0.065
    * - SAE
-     - 0.031
-     - 0.030
-     - 0.001
+     - 0.037
+     - 0.042
+     - 0.005
    * - VSS
-     - 0.583
-     - 0.598
-     - 0.015
+     - 0.554
+     - 0.628
+     - 0.074
 
-Other crossings were drawn and extracted on the way to this one. The charge
-that the firing edges couple in (0.8 V on TAIL_N, 1.2 V on SAE and SAE_N,
-weighted by each coupling) differed between BL and BLB by 0.13 fC with the
-two links on Metal2 at two tracks, by 0.15 fC with the crossing above but the
-tail bar on Metal2, and by 0.24 fC with the layers of the drops exchanged.
-The crossing kept gives 0.13 fC, the same as the best of these, and it alone
-balances the coupling to SAE, which the Metal3 tail bar shields.
+With the TAIL_N bar on Metal2 and the cross-couple track raised, BL now
+couples more to TAIL_N than BLB does, where the earlier routes had the
+opposite sign (0.469 against 0.560 fF), so the sign of the mean offset turns
+(doc/sense_amp_offset.rst, section 2). Other crossings were drawn and
+extracted on the way to the first routes. The charge that the firing edges
+couple in differed between BL and BLB by 0.13 fC with the two links on
+Metal2 at two tracks, by 0.15 fC with the tail bar on Metal2 at the old
+track, and by 0.24 fC with the layers of the drops exchanged.
 
 6. Structure check
 ==================
