@@ -158,6 +158,15 @@ The findings are listed below with the test or run that shows each one fixed.
      - closed by tests/test_offset_bench.py::test_weak_cell_prints_999 and
        test_crossing_inside_the_window_is_found, and by ``make mc RUNS=1000
        SEED=0`` on the sizes of attempt 5, which has no search at 999
+   * - DR-17
+     - The energy budget had no wiring term, and the first extracted cell
+       held 11.2 fF of wiring, which cost 20 fJ at ff.
+     - Recorded layout attempts with wiring_fF and energy at ff after
+       extraction.
+     - closed by layout attempts 1 to 3 and attempt 6 of
+       doc/sense_amp_attempts.rst, sections 8 and 9: 10.51 fF of wiring
+       and 79.69 fJ at ff; the 6 fF wiring budget is not reached, because
+       poly and Metal1 inside the devices' own surroundings hold 7.6 fF
 
 2. Second reading of the plan
 =============================

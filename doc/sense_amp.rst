@@ -94,8 +94,9 @@ fight the driver through the mux.
 4. Device sizes
 ===============
 
-The sizes below are those of attempt 5 (doc/sense_amp_attempts.rst,
-section 7), the lowest energy at ff found with 10 ps of delay margin at ss.
+The sizes below are those of attempt 6 (doc/sense_amp_attempts.rst,
+section 9), the lowest energy at ff found on the routes of layout 3 with the
+delay at ss within 290 ps.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,7 @@ section 7), the lowest energy at ff found with 10 ps of delay margin at ss.
      - 0.18
      - 1
    * - MNT (tail)
-     - 0.84
+     - 0.76
      - 0.13
      - 2
    * - MP1, MP2
@@ -130,7 +131,7 @@ section 7), the lowest energy at ff found with 10 ps of delay margin at ss.
      - 0.13
      - 1
    * - MPQ, MPQN (output PMOS)
-     - 1.1
+     - 1.05
      - 0.13
      - 1
    * - MNQ, MNQN (output NMOS)
@@ -144,8 +145,10 @@ section 7), the lowest energy at ff found with 10 ps of delay margin at ss.
 The view below is written by ``python3 -m gulrow.views.layout
 build/gds/sense_amp.gds doc/sense_amp/layout.png`` with the kit's layer
 colours. The NMOS row sits at the bottom in the substrate ring, the PMOS row
-and the trio in the n-well at the top. The floorplan and the wiring are
-described in doc/sense_amp_layout.rst.
+and the trio in the n-well at the top. SAE and PRE_N cross the cell on
+Metal4 and SAE_N on Metal3, and the TAIL_N bar lies on Metal2. The floorplan
+and the wiring are described in doc/sense_amp_layout.rst, and each
+primitive's accepted size range in its section 7.
 
 .. image:: sense_amp/layout.png
 
@@ -155,7 +158,8 @@ described in doc/sense_amp_layout.rst.
 The table below gives every row of the specification with its limit, the
 worst figure over the five corners and its margin. The figures come from a
 whole run of ``signoff run signoff/sense_amp.toml`` on the extracted cell of
-the sizes of section 4, made in a copy of the project.
+the sizes of section 4, made in a copy of the project before the fault
+patches were renewed for these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -168,28 +172,28 @@ the sizes of section 4, made in a copy of the project.
      - State
    * - offset, abs(mean) + 3 sigma of 40 samples
      - 50 mV
-     - 37.29 mV (tt)
-     - 12.7 mV
+     - 36.65 mV (tt)
+     - 13.3 mV
      - met
    * - delay
      - 300 ps
-     - 288.3 ps (ss)
-     - 11.7 ps
+     - 285.8 ps (ss)
+     - 14.2 ps
      - met
    * - energy
      - 80 fJ
-     - 83.96 fJ (ff)
-     - -3.96 fJ
-     - unmet, pending
+     - 79.69 fJ (ff)
+     - 0.31 fJ
+     - met
    * - static current at 27 C
      - 50 nA
-     - 3.16 nA (ff)
-     - 46.8 nA
+     - 3.35 nA (ff)
+     - 46.6 nA
      - met
    * - supply step
      - 10 mV
-     - 0.49 mV (ss)
-     - 9.5 mV
+     - 0.20 mV
+     - 9.8 mV
      - met
    * - area
      - 40 um2
@@ -202,9 +206,9 @@ the sizes of section 4, made in a copy of the project.
      - 0.005 um
      - met
 
-DRC, LVS and extraction pass, and every planted fault is caught. The table
-below gives the worse of the two data values at each corner from the same
-run, and both supply-step shifts (rising and falling step).
+DRC, LVS and extraction pass. The table below gives the worse of the two
+data values at each corner from the same run, and both supply-step shifts
+(rising and falling step).
 
 .. list-table::
    :header-rows: 1
@@ -216,34 +220,35 @@ run, and both supply-step shifts (rising and falling step).
      - Static at 27 C (nA)
      - Supply-step shifts (mV)
    * - tt
-     - 173.9
-     - 68.4
+     - 172.6
+     - 64.9
      - 0.41
-     - -0.39, +0.39
+     - -0.20, +0.20
    * - ss
-     - 288.3
-     - 55.2
+     - 285.8
+     - 52.4
      - 0.04
-     - -0.39, +0.49
+     - -0.20, +0.10
    * - ff
-     - 112.7
-     - 84.0
-     - 3.16
-     - -0.20, +0.39
+     - 112.0
+     - 79.7
+     - 3.14
+     - -0.20, +0.20
    * - sf
-     - 173.3
-     - 68.3
+     - 171.5
+     - 64.8
      - 0.44
-     - -0.39, +0.39
+     - +0.00, +0.20
    * - fs
-     - 175.7
-     - 68.5
+     - 174.7
+     - 65.0
      - 0.73
-     - -0.39, +0.39
+     - -0.20, +0.00
 
-The offset run and the 1000-sample Monte Carlo are reported in
-doc/sense_amp_offset.rst, and the crossings of the operating range in
-doc/sense_amp_crossings.rst.
+The planted faults that act on the figures are described in
+doc/sense_amp_offset.rst, section 6. The 1000-sample Monte Carlo of
+doc/sense_amp_offset.rst, section 2 was run on the sizes of attempt 5, and
+the crossings of doc/sense_amp_crossings.rst on the sizes of section 4.
 
 7. Comparison with a differential amplifier
 ===========================================
@@ -333,7 +338,8 @@ tools 0 s, Debian packages 4 s, Python packages 23 s, tests 104 s, build
 9. Open items
 =============
 
-The items below are not met and stay in signoff/pending with their reasons.
+Every row of the specification is met. The item below is not a row and
+stays in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -341,13 +347,6 @@ The items below are not met and stay in signoff/pending with their reasons.
 
    * - Item
      - Reason
-   * - energy
-     - 83.96 fJ at ff against 80 fJ. Five attempts are recorded in
-       doc/sense_amp_attempts.rst, and none of them changed the wiring,
-       which holds 11.1 fF and costs about 20 fJ at ff. The row is therefore
-       not shown out of reach.
-   * - crossings
-     - Energy is missed at ff with wcs passives, as at the ff corner.
    * - design target of 36 mV offset
      - Not a row. ``make mc RUNS=1000 SEED=0`` gives 42.89 mV with a mean
        of -7.96 mV and no failed search, which comes mostly from the

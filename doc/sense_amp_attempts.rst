@@ -321,3 +321,211 @@ step at most 0.49 mV, the static current at 27 C at most 3.16 nA, and the
 energy 83.96 fJ at ff, so the energy row is still missed by 3.96 fJ. The
 wiring is unchanged at 11.1 fF by any size change, so the wiring is the
 term left to work on.
+
+8. Layout attempts on the wiring
+================================
+
+Attempts 1 to 5 changed only device sizes, and the extracted wiring stayed at
+11.1 fF, which costs about 20 fJ at ff (Design Review of the Gulrow Plan,
+DR-17). Three layout attempts then changed the routes, each built in a copy
+of the project on the sizes of attempt 4, checked with ``signoff run
+signoff/sense_amp.toml --only drc,lvs,pex`` (DRC and LVS pass, area
+39.984 um2 and pitch 6.72 um in every one) and run with ``signoff sim
+signoff/sense_amp.toml sense --corner ss,ff``. The wiring per net is the sum
+of the extracted capacitors that touch the net, so each capacitor counts for
+both of its nets. The first table gives the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 7 7 7 7 8 7 7 7 7 7 7
+
+   * - Layout
+     - wiring_fF
+     - VSS
+     - BL
+     - BLB
+     - VDD
+     - TAIL_N
+     - SAE
+     - PRE_N
+     - SAE_N
+     - Q
+     - Q_N
+     - TAIL_P
+   * - attempt 4 layout
+     - 11.19
+     - 3.77
+     - 3.11
+     - 3.25
+     - 2.88
+     - 2.15
+     - 1.85
+     - 1.63
+     - 1.12
+     - 0.98
+     - 0.98
+     - 0.67
+   * - layout 1
+     - 11.05
+     - 3.96
+     - 3.09
+     - 3.23
+     - 2.88
+     - 1.92
+     - 1.64
+     - 1.67
+     - 1.15
+     - 0.95
+     - 0.95
+     - 0.66
+   * - layout 2
+     - 10.86
+     - 4.09
+     - 3.20
+     - 3.16
+     - 2.91
+     - 1.59
+     - 1.36
+     - 1.61
+     - 1.17
+     - 0.99
+     - 0.99
+     - 0.67
+   * - layout 3
+     - 10.50
+     - 4.08
+     - 2.95
+     - 2.99
+     - 2.91
+     - 1.36
+     - 1.34
+     - 1.61
+     - 1.19
+     - 0.95
+     - 0.95
+     - 0.67
+
+The second table gives the largest couplings and the figures of the sense
+bench, the worse of the two data values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 14 14 14
+
+   * - Layout
+     - Largest couplings (fF)
+     - Energy at ff (fJ)
+     - Delay at ss (ps)
+     - bitline_fj at ss
+   * - attempt 4 layout
+     - BL-BLB 0.99, PRE_N-VDD 0.92, SAE-VSS 0.92, SAE-TAIL_N 0.71
+     - 89.61
+     - 281.5
+     - 0.97
+   * - layout 1
+     - BL-BLB 1.00, SAE-VSS 0.94, PRE_N-VDD 0.91, SAE-TAIL_N 0.39
+     - 88.29
+     - 275.6
+     - 0.90
+   * - layout 2
+     - BL-BLB 0.99, PRE_N-VDD 0.91, SAE-VSS 0.90, SAE-TAIL_N 0.14
+     - 86.55
+     - 274.5
+     - 0.81
+   * - layout 3
+     - BL-BLB 0.95, PRE_N-VDD 0.91, SAE-VSS 0.90, BLB-VSS 0.62
+     - 85.73
+     - 268.6
+     - 0.76
+
+The attempts changed the following.
+
+- Layout 1 moved SAE, SAE_N and PRE_N from Metal3 to Metal4 at minimum
+  width, each stacked straight up from its contact heads, with its pin on
+  Metal4. It gained little, because each line keeps about 0.23 fF to the
+  substrate and the three parallel Metal4 lines couple to each other
+  (SAE-SAE_N 0.15 fF, PRE_N-SAE_N 0.22 fF).
+- Layout 2 moved the TAIL_N bar from Metal3 to Metal2 and put SAE_N back on
+  Metal3, between the Metal4 SAE and PRE_N lines, so that no two control lines
+  run side by side on one layer. It also moved the SAE heads of the tail
+  fingers away from TAIL_N (tail_shift 0.145 to 0.06 um) and the VSS drops
+  outwards (source_jog 0.02 to 0.10 um). SAE to TAIL_N fell from 0.71 to
+  0.14 fF.
+- Layout 3 raised the BL and BLB cross-couple track from 0.82 to 1.10 um
+  above the NMOS strip (low_track), away from the TAIL_N bar, with the head
+  drops drawn pad-wide for M2.b. It also brought the two data values closer
+  (85.48 and 85.73 fJ).
+
+The remaining large couplings sit in the devices' own surroundings rather
+than in the routes. Removing one capacitor at a time from the extracted
+netlist of layout 2 and running the sense bench at ff showed BL-BLB worth
+1.9 fJ, PRE_N-VDD 1.6 fJ (about half in the poly that joins the three trio
+gates, the rest in the PRE_N heads between two VDD straps) and SAE-VSS
+1.6 fJ (about 0.65 fF in the poly and Metal1 of the SAE heads, which have
+VSS Metal1 on three sides). None of these could be moved without a rule
+error. With every metal layer taken out of the layout, the extraction still
+holds 4.4 fF from poly alone, and 7.6 fF with Metal1 left in, so the wiring
+target of 6 fF is out of reach in this floorplan.
+
+9. Attempt 6, sizes on the new wiring
+=====================================
+
+Layout 3 cut about 4 fJ at ff and 13 ps at ss, so the sizes of attempt 5
+were moved on it, again towards the lowest energy at ff with the delay at ss
+within 290 ps. Each point was checked and run as above. The table below
+gives the points on the wiring of layout 3, with the SAE-head shift
+(tail_shift) and the VSS-drop shift (source_jog) of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 26
+
+   * - Sizes, tail_shift and source_jog
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - Note
+   * - attempt 5, 0.06 and 0.10 um (layout 3 as drawn)
+     - 272.4
+     - 79.96
+     - DRC fails (M1.b)
+   * - attempt 5, 0.10 and 0.10 um
+     - 273.0
+     - 80.13
+     -
+   * - tail 0.70 um, 0.10 and 0.10 um
+     - 287.4
+     - 79.21
+     - DRC fails (M1.b)
+   * - tail 0.76 um, output PMOS 1.05 um, 0.10 and 0.10 um
+     - 285.0
+     - 79.39
+     - tail 0.72, 0.74 and 2.68 um fail M1.b
+   * - the same, 0.145 and 0.02 um (as attempt 5)
+     - 285.8
+     - 79.69
+     - kept
+   * - the same, 0.145 and 0.10 um
+     - 285.8
+     - 79.63
+     -
+   * - the same, 0.10 and 0.02 um
+     - 285.2
+     - 79.51
+     - DRC fails (M1.b)
+
+With the shifts of layout 2, a VSS drop comes within M1.b of an SAE head
+for most tail widths, so the tail could no longer be drawn over a useful
+range, for a gain of 0.3 fJ. The kept point therefore has the shifts of
+attempt 5, the sizes of attempt 5 with the tail at 0.76 um and the output
+PMOS at 1.05 um, and the routes of layout 3. Its extraction holds 10.51 fF
+of wiring (VSS 4.09, BLB 3.00, BL 2.96, VDD 2.93, PRE_N 1.62, SAE 1.44,
+TAIL_N 1.41, SAE_N 1.17, Q and Q_N 0.91 each, TAIL_P 0.59 fF), with BL-BLB
+0.95, SAE-VSS 0.94 and PRE_N-VDD 0.92 fF as the largest couplings. It meets
+the energy row at ff with 79.69 fJ and keeps the delay at ss at 285.8 ps.
+A whole run of ``signoff run signoff/sense_amp.toml`` on it, in a copy of
+the project, passed DRC, LVS, area and pitch and gave an offset of 36.65 mV
+(3-sigma bounds -28.17 and 36.65 mV over the 40 samples, so a mean of about
++4.2 mV, whose sign the new routes turned), supply-step shifts of at most
+0.20 mV, a static current of at most 3.35 nA at 27 C, and 79.69 fJ at ff, so
+every row of the specification is met. The margin on the energy row is
+0.31 fJ.

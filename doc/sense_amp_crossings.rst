@@ -8,7 +8,7 @@ Sense Amplifier at the Corner Crossings
 The operating range of Gulrow Architecture, section 1.1 allows four corner
 crossings beyond the five signed-off corners. The sense bench was run once on
 each, outside CI, on the extracted cell with the sizes of
-doc/sense_amp_attempts.rst, attempt 5, by ``make crossings`` (gulrow/crossings.py), which extracts the
+doc/sense_amp_attempts.rst, attempt 6, by ``make crossings`` (gulrow/crossings.py), which extracts the
 built layout with ``signoff extract`` and runs benches/sense.sp with the
 kit's corner sections for each crossing.
 
@@ -26,41 +26,40 @@ each figure.
      - glitch_v
      - bitline_fj
    * - ss, 1.08 V, -40 C, wcs
-     - 280.5
-     - 53.5
+     - 276.0
+     - 50.9
      - 0.01
-     - 0.0018
-     - 0.52
+     - 0.0016
+     - 0.39
    * - ff, 1.08 V, 125 C, bcs
-     - 174.3
-     - 57.9
-     - 75.9
-     - 0.0234
-     - 0.08
+     - 173.8
+     - 54.9
+     - 75.4
+     - 0.0182
+     - -0.00
    * - ff, 1.32 V, -40 C, wcs
-     - 112.7
-     - 84.0
+     - 112.0
+     - 79.7
      - 0.58
-     - 0.0108
-     - -0.57
+     - 0.0074
+     - -0.60
    * - ss, 1.08 V, 125 C, bcs
-     - 288.3
-     - 55.2
-     - 2.88
-     - 0.0031
-     - 0.92
+     - 285.8
+     - 52.4
+     - 2.85
+     - 0.0025
+     - 0.72
 
 2. Results against the rows
 ===========================
 
-Delay is met at every crossing, with the least margin at ss and 125 C (the
-signed-off ss corner). ss at -40 C is 7.9 ps faster than ss at 125 C, so the
-cold crossing is not the slow one. Energy is missed at ff with wcs passives
-(84.0 fJ), as it is at the signed-off ff corner, and this miss stays on the
-pending row of the energy row. The static current row holds at 27 C, which no
-crossing is, so its figure is given for information and not judged. At ff,
-125 C and 1.08 V the cell draws 76 nA after resolution, which is leakage at
-the hot corner.
+Delay and energy are met at every crossing, with the least delay margin at
+ss and 125 C (the signed-off ss corner) and the least energy margin at ff
+with wcs passives (79.7 fJ, the figure of the signed-off ff corner). ss at
+-40 C is 9.8 ps faster than ss at 125 C, so the cold crossing is not the
+slow one. The static current row holds at 27 C, which no crossing is, so its
+figure is given for information and not judged. At ff, 125 C and 1.08 V the
+cell draws 75 nA after resolution, which is leakage at the hot corner.
 
 The passives corner changes no figure of this cell. The cell holds no kit
 resistor or capacitor, and the extraction gives plain wiring capacitance,
@@ -68,5 +67,5 @@ so ff with wcs gives the figures of ff with bcs, and ss with bcs those of ss
 with wcs.
 
 Only the sense bench was run at the crossings, not the offset and
-supply-step benches. gulrow:r1:crossings stays in signoff/pending because of
-the energy miss at ff with wcs passives.
+supply-step benches. No row is missed at a crossing, so gulrow:r1:crossings
+is no longer in signoff/pending.

@@ -262,12 +262,16 @@ as a 0.155 um bar and fails CntB.h1.
 ``make sizes`` builds the cell once for every size set, each in its own
 folder under build/sizes/, and runs ``signoff run signoff/sense_amp.toml
 --only drc,lvs`` on it. Each set changes one device group from the parameter
-file to the least, middle or greatest value of its range. A set passes when both DRC and LVS pass, and a missing or unreadable
-report counts as a failure. Two sets run at a time unless ``JOBS`` is given.
+file to the least, middle or greatest value of its range. A set passes
+when both DRC and LVS pass, and a missing or unreadable report counts as a
+failure. Two sets run at a time unless ``JOBS`` is given.
 
-One run of ``make sizes`` built 25 size sets in 6.4 minutes with two runs at
-a time, and all 25 passed DRC and LVS. The table below gives the sizes of
-that run.
+The ranges were found on the routes before layout 1 of
+doc/sense_amp_attempts.rst, section 8. One run of ``make sizes`` on the
+routes of layout 3 and the sizes of attempt 6 built the 25 size sets in 2.7
+minutes with two runs at a time, and all 25 passed DRC and LVS. The table
+below gives the sizes of that run. The ranges hold with every other device
+at its parameter-file size; combinations of changed devices were not built.
 
 .. list-table::
    :header-rows: 1

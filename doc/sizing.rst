@@ -142,7 +142,10 @@ point by point on the extracted cell (doc/sense_amp_attempts.rst, section 7,
 attempt 5). The trio sweep is now two sweeps, one for MPP1 and MPP2 and one
 for MPE, because MPE is drawn narrower than the precharge pair.
 
-The final sizes are listed below.
+The sizes of attempt 5 are listed below. Layout attempt 3 then lowered the
+wiring, and attempt 6 moved the tail to 0.76 um and the output PMOS to
+1.05 um on it (doc/sense_amp_attempts.rst, section 9), which is the cell of
+doc/sense_amp.rst.
 
 .. list-table::
    :header-rows: 1
