@@ -5,7 +5,7 @@
 import argparse
 import pathlib
 
-from .blocks import diff_sense_amp, sense_amp
+from .blocks import bitcell, diff_sense_amp, sense_amp
 from .tech import gds
 
 
@@ -20,6 +20,9 @@ def main(argv=None):
     written = [sense_amp.write_netlist(params, out / "netlist" / "sense_amp.spice"),
                gds.write(sense_amp.build_design(params), out / "gds" / "sense_amp.gds"),
                diff_sense_amp.write_netlist(diff_sense_amp.load(), out / "netlist" / "diff_sense_amp.spice")]
+    cell = bitcell.load()
+    written += [bitcell.write_netlist(cell, out / "netlist" / "bitcell.spice"),
+                gds.write(bitcell.build_design(cell), out / "gds" / "bitcell.gds")]
     for path in written:
         print(path)
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from ..tech import grids, rules as r
 from ..tech.sketch import nm
-from ..tech.mos import Accepted, Gate, check_accepted
+from ..tech.mos import Accepted, Gate, check_accepted, via
 from ..tech.route import stack, wire
 
 # An output NMOS over 1.50 um would be taller than the latch pair. The pSD of
@@ -80,3 +80,59 @@ def route_supplies(half, nmos, pmos, ring, jog):
     wire(half, "Metal1", vss["x"] - jog, vss["strap"][1], vss["x"] - jog, ring["vss"] - r.Cnt_c - r.Cnt_a / 2, "VSS")
     vdd = pmos["diffusions"][1]
     wire(half, "Metal1", vdd["x"], vdd["strap"][0], vdd["x"], ring["vdd"] + r.Cnt_c + r.Cnt_a / 2, "VDD")
+
+
+# ------------------------------------------------------------------------------
+# Bitcell column
+# ------------------------------------------------------------------------------
+
+def access_row(devices, plan, pair):
+    """[BL] MPG1 [Q] pair [QB] MPG2 [BLB] on one NMOS strip, access heads up and outward."""
+    pair_nets, pair_gates = pair
+    shift = plan["access_shift"]
+    nets = ["BL"] + pair_nets + ["BLB"]
+    gates = [output(devices, "MPG1", "WL", plan, "up", -shift)] + pair_gates + \
+            [output(devices, "MPG2", "WL", plan, "up", shift)]
+    return nets, gates
+
+
+def bitlines(width, inset):
+    """x of the BL and BLB column tracks, inset from the column edges."""
+    least = (r.Mn_a + r.Mn_b) / 2
+    if inset < least - 1e-9:
+        raise ValueError(f"column_strip: bitline_inset {inset:g} um puts the tracks of neighbouring columns closer "
+                         f"than Mn_b; it must be at least {least:g} um")
+    return inset, width - inset
+
+
+def route_bitlines(sketch, nmos, width, height, inset):
+    """BL and BLB on Metal2 from edge to edge, each fed from its end diffusion on Metal1."""
+    ends = {d["net"]: d for d in nmos["diffusions"] if d["net"] in ("BL", "BLB")}
+    cap = r.V1_a / 2 + r.V1_c
+    for net, x in zip(("BL", "BLB"), bitlines(width, inset)):
+        end = ends[net]
+        y = sum(end["strap"]) / 2
+        via(sketch, "Metal1", x, y, net, across=2 * cap)
+        sketch.box("Metal1", min(x - cap, end["x"]), y - r.V1_a / 2 - r.V1_c1, max(x + cap, end["x"]), y + r.V1_a / 2 + r.V1_c1, net)
+        sketch.box("Metal2", x - r.Mn_a / 2, 0, x + r.Mn_a / 2, height, net)
+        sketch.pin("Metal2", x - r.Mn_a / 2, height - 0.4, x + r.Mn_a / 2, height, net)
+
+
+def route_word_line(sketch, nmos, width):
+    """Both access heads up to the WL line on Metal3 across the cell."""
+    heads = [p for p in nmos["gates"] if p["gate"].net == "WL"]
+    y = sum(heads[0]["head"]) / 2
+    for placed in heads:
+        stack(sketch, placed["head_x"], y, "Metal1", "Metal3", "WL", pad="narrow")
+    sketch.box("Metal3", 0, y - r.Mn_a / 2, width, y + r.Mn_a / 2, "WL")
+    sketch.pin("Metal3", width / 2 - 0.2, y - r.Mn_a / 2, width / 2 + 0.2, y + r.Mn_a / 2, "WL")
+
+
+def route_rails(sketch, nmos, pmos, ties):
+    """Every VSS diffusion down to the substrate rail and every VDD diffusion up to the n-well rail."""
+    for diffusion in nmos["diffusions"]:
+        if diffusion["net"] == "VSS":
+            wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][0] + r.M1_a / 2, diffusion["x"], ties["vss"] - r.Cnt_c - r.Cnt_a / 2, "VSS")
+    for diffusion in pmos["diffusions"]:
+        if diffusion["net"] == "VDD":
+            wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][1] - r.M1_a / 2, diffusion["x"], ties["vdd"] + r.Cnt_c + r.Cnt_a / 2, "VDD")

@@ -9,6 +9,7 @@ from ..tech.sketch import Sketch
 EDGE = r.pSD_c1                      # P+ tie Activ inset from the frame
 WELL_EDGE = r.NW_e                   # N+ tie Activ inset from the frame
 CORNER = CONTACTED + r.Cnt_b - r.Cnt_c + 0.05   # side contacts start clear of the corner row
+ABUT = r.Act_b / 2                   # substrate tie Activ inset where the neighbour repeats it
 
 
 def contacts(sketch, x0, y0, x1, y1):
@@ -24,8 +25,14 @@ def contacts(sketch, x0, y0, x1, y1):
     return count
 
 
-def draw(width, height, well_y):
-    """One ring: P+ in PWell to VSS below well_y, N+ in NWell to VDD above, broken at the well edge."""
+def draw(width, height, well_y, sides=True):
+    """One ring: P+ in PWell to VSS below well_y, N+ in NWell to VDD above, broken at the well edge.
+
+    Without sides, only the bottom and top tie rows are drawn, as rails that
+    abut with the neighbours of a mirrored column and of a row.
+    """
+    if not sides:
+        return rows(width, height, well_y)
     sketch = Sketch("guard_ring")
     tie = CONTACTED
     p_top = well_y - r.NW_f
@@ -62,3 +69,38 @@ def draw(width, height, well_y):
     rail = top - tie / 2
     sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VDD")
     return {"sketch": sketch, "vss": EDGE + tie, "vdd": top - tie, "p_top": p_top, "n_bottom": n_bottom}
+
+
+def row_edges(height):
+    """Top of the substrate tie and of its pSD, and bottom of the n-well tie, of the tie rows."""
+    return {"vss": ABUT + CONTACTED, "psd_top": ABUT + CONTACTED + r.pSD_c1, "vdd": height - WELL_EDGE - CONTACTED}
+
+
+def rows(width, height, well_y):
+    """Substrate tie along the bottom edge and n-well tie along the top edge, with full-width rails."""
+    sketch = Sketch("tie_rows")
+    tie = CONTACTED
+    edges = row_edges(height)
+    p_top, n_bottom = edges["vss"], edges["vdd"]
+    if well_y - r.NW_f < p_top - 1e-9 or n_bottom - r.NW_e < well_y - 1e-9:
+        raise ValueError(f"guard_ring: the well edge at {well_y:.3f} um leaves no room for the tie rows")
+
+    # substrate tie, its pSD out to the frame so that mirrored neighbours merge
+    sketch.box("Activ", ABUT, ABUT, width - ABUT, p_top, "VSS")
+    sketch.box("pSD", 0, 0, width, p_top + r.pSD_c1)
+    contacts(sketch, ABUT, ABUT, width - ABUT, p_top)
+    sketch.box("Metal1", 0, ABUT + r.Cnt_c - r.M1_c1, width, p_top - r.Cnt_c + r.M1_c1, "VSS")
+
+    # n-well tie
+    top = height - WELL_EDGE
+    sketch.box("Activ", WELL_EDGE, n_bottom, width - WELL_EDGE, top, "VDD")
+    contacts(sketch, WELL_EDGE, n_bottom, width - WELL_EDGE, top)
+    sketch.box("Metal1", 0, n_bottom + r.Cnt_c - r.M1_c1, width, top - r.Cnt_c + r.M1_c1, "VDD")
+    sketch.box("NWell", 0, well_y, width, height)
+
+    # supply labels on the rails
+    rail = p_top - tie / 2
+    sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VSS")
+    rail = top - tie / 2
+    sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VDD")
+    return {"sketch": sketch, **edges}

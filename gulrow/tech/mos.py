@@ -81,6 +81,7 @@ class Strip:
     skip: dict = None         # diffusion index: contact rows left out at the top
     square: object = True     # square Metal1 pad on a lone contact (True, False or diffusion indices)
     contacts: dict = None     # diffusion index: contact column x from the strip start, um
+    side_caps: tuple = ()     # diffusion indices whose Metal1 caps the contacts along x, not y
 
 
 # ------------------------------------------------------------------------------
@@ -160,6 +161,8 @@ def draw_strip(strip, name, origin=(0.0, 0.0)):
         if len(rows) == 1 and square:
             # one contact: a square pad, since a bare strap is under the Metal1 area rule
             half, bottom, top = HEAD / 2, rows[0] - HEAD / 2, rows[0] + HEAD / 2
+        if index in strip.side_caps:
+            half, bottom, top = r.Cnt_a / 2 + r.M1_c1, rows[0] - r.Cnt_a / 2, rows[-1] + r.Cnt_a / 2
         sketch.box("Metal1", ox + centre - half, oy + bottom, ox + centre + half, oy + top, diffusion["net"])
         diffusion.update(x=ox + centre, strap=(oy + bottom, oy + top), top=oy + diffusion["h"], bottom=oy,
                          left=ox + diffusion["x0"], right=ox + diffusion["x1"])
@@ -233,8 +236,11 @@ PMOS = strip_template("pmos")
 # Vias
 # ------------------------------------------------------------------------------
 
-def via(sketch, lower, x, y, net=None, upper_pad=None):
-    """A single cut from Metal1, Metal2 or Metal3 to the metal above, centred at (x, y), with end-cap pads."""
+def via(sketch, lower, x, y, net=None, upper_pad=None, across=None):
+    """A single cut from Metal1, Metal2 or Metal3 to the metal above, centred at (x, y), with end-cap pads.
+
+    across narrows both pads to that width in x, keeping the end caps along y.
+    """
     half = r.V1_a / 2
     cuts = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4")}
     if lower not in cuts:
@@ -242,5 +248,6 @@ def via(sketch, lower, x, y, net=None, upper_pad=None):
     cut, upper = cuts[lower]
     sketch.box(cut, x - half, y - half, x + half, y + half)
     pad = half + r.Mn_c1
-    sketch.box(lower, x - pad, y - pad, x + pad, y + pad, net)
-    sketch.box(upper, x - pad, y - pad, x + pad, y + pad, net)
+    side = across / 2 if across else pad
+    sketch.box(lower, x - side, y - pad, x + side, y + pad, net)
+    sketch.box(upper, x - side, y - pad, x + side, y + pad, net)

@@ -25,20 +25,22 @@ def path(sketch, layer, points, net, width=None):
 
 PAD = r.V1_a + 2 * r.Mn_c1                       # via landing pad, 0.29 um
 LONG = round(r.Mn_d / PAD / r.GRID + 0.5) * r.GRID  # pad length that meets the area rule
+NARROW = round(r.Mn_d / r.Mn_a / r.GRID + 0.5) * r.GRID  # length of a landing pad one wire wide
 
 
 def stack(sketch, x, y, low, high, net, pad="tall"):
     """Vias from layer low up to layer high at one point.
 
     A landing layer between them that no wire reaches gets a pad long enough
-    for the area rule, along y ("tall") or x ("wide"); "none" leaves it to a wire.
+    for the area rule, along y ("tall") or x ("wide"); "narrow" keeps every
+    pad one Metal2 wire wide in x; "none" leaves it to a wire.
     """
     layers = ORDER[ORDER.index(low):ORDER.index(high) + 1]
     for layer in layers[:-1]:
-        via(sketch, layer, x, y, net)
+        via(sketch, layer, x, y, net, across=r.Mn_a if pad == "narrow" else None)
     if pad == "none":
         return
-    across, along = (PAD / 2, LONG / 2) if pad == "tall" else (LONG / 2, PAD / 2)
+    across, along = {"tall": (PAD / 2, LONG / 2), "wide": (LONG / 2, PAD / 2), "narrow": (r.Mn_a / 2, NARROW / 2)}[pad]
     for layer in layers[1:-1]:
         sketch.box(layer, x - across, y - along, x + across, y + along, net)
 

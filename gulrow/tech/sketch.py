@@ -42,6 +42,11 @@ class Sketch:
         centre = xy.mean(axis=0).astype(int)
         self.texts.append(Text(xy=np.array([centre, centre]), layer=[layer, "text"], text=net))
 
+    def label(self, layer, x, y, net):
+        """A net label without a pin, for an inner net that benches probe."""
+        point = np.array([nm(x), nm(y)])
+        self.texts.append(Text(xy=np.array([point, point]), layer=[layer, "text"], text=net))
+
     def extend(self, other):
         self.rects += other.rects
         self.pins += other.pins
