@@ -25,6 +25,13 @@ rows, so their wires lie off any single routing grid. The wires are therefore
 placed from the strip geometry with the rule values of gulrow/tech/rules.py,
 and laygo2's grid routing is not used.
 
+The bitcell is placed the same way. Its NMOS and PMOS rows are strip template
+instances whose pull-down and pull-up gates are brought in line by widening the
+source diffusions. The BL and BLB tracks on Metal2 lie at the bitline inset of
+its parameter file inside the column edges, so that the tracks of two abutted
+columns stay Mn_b apart, and the cross-couple heads and wires are placed from
+the strip geometry.
+
 3. Shapes drawn with klayout.db
 ===============================
 

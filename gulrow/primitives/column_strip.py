@@ -113,7 +113,8 @@ def route_bitlines(sketch, nmos, width, height, inset):
         end = ends[net]
         y = sum(end["strap"]) / 2
         via(sketch, "Metal1", x, y, net, across=2 * cap)
-        sketch.box("Metal1", min(x - cap, end["x"]), y - r.V1_a / 2 - r.V1_c1, max(x + cap, end["x"]), y + r.V1_a / 2 + r.V1_c1, net)
+        reach = r.V1_a / 2 + r.V1_c1
+        sketch.box("Metal1", min(x - cap, end["x"]), y - reach, max(x + cap, end["x"]), y + reach, net)
         sketch.box("Metal2", x - r.Mn_a / 2, 0, x + r.Mn_a / 2, height, net)
         sketch.pin("Metal2", x - r.Mn_a / 2, height - 0.4, x + r.Mn_a / 2, height, net)
 
@@ -130,9 +131,9 @@ def route_word_line(sketch, nmos, width):
 
 def route_rails(sketch, nmos, pmos, ties):
     """Every VSS diffusion down to the substrate rail and every VDD diffusion up to the n-well rail."""
-    for diffusion in nmos["diffusions"]:
-        if diffusion["net"] == "VSS":
-            wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][0] + r.M1_a / 2, diffusion["x"], ties["vss"] - r.Cnt_c - r.Cnt_a / 2, "VSS")
-    for diffusion in pmos["diffusions"]:
-        if diffusion["net"] == "VDD":
-            wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][1] - r.M1_a / 2, diffusion["x"], ties["vdd"] + r.Cnt_c + r.Cnt_a / 2, "VDD")
+    vss = ties["vss"] - r.Cnt_c - r.Cnt_a / 2
+    for diffusion in (d for d in nmos["diffusions"] if d["net"] == "VSS"):
+        wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][0] + r.M1_a / 2, diffusion["x"], vss, "VSS")
+    vdd = ties["vdd"] + r.Cnt_c + r.Cnt_a / 2
+    for diffusion in (d for d in pmos["diffusions"] if d["net"] == "VDD"):
+        wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][1] - r.M1_a / 2, diffusion["x"], vdd, "VDD")

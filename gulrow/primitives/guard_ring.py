@@ -1,5 +1,5 @@
 # ==============================================================================
-# guard_ring.py  Substrate and n-well tie ring inside the cell frame
+# guard_ring.py  Substrate and n-well tie ring or tie rows
 # ==============================================================================
 
 from ..tech import rules as r
