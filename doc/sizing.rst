@@ -80,7 +80,7 @@ together, and the drawn width gives up 15 to 17 mV (about 3.5%) of margin.
 
 .. image:: sizing/butterfly_tt_drawn.png
 
-The SNM is measured by gulrow/sizing/snm.py with the curves turned by 45
+The SNM is measured by gulrow/snm.py with the curves turned by 45
 degrees. tests/test_snm.py holds it to ideal step inverters with thresholds
 of 0.5 V and 0.7 V, whose lobes are worked out by hand, to the same curves fed
 in the other order, which swaps the lobes, to unequal lobes checked by a

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from gulrow import spice
-from gulrow.sizing import common, latch, snm
+from gulrow import snm, spice
+from gulrow.sizing import common, latch
 
 from conftest import CASES
 

@@ -8,8 +8,8 @@ import pathlib
 
 import numpy as np
 
-from .. import netlist
-from . import common, snm
+from .. import netlist, snm
+from . import common
 
 VTC = common.BENCHES / "sizing" / "latch_vtc.sp"
 NOISE = common.BENCHES / "sizing" / "snm_noise.sp"
