@@ -9,7 +9,7 @@ from gulrow import margins, spice
 from conftest import CASES, ROOT
 
 VDD = 1.2
-CELL = (CASES / "bitcell.spice").read_text()
+CELL = (ROOT / "netlist" / "bitcell.spice").read_text()
 NOISE = CASES / "bitcell_noise.sp"
 RAMP = CASES / "write_ramp.sp"
 BENCHES = {"hold": "butterfly", "read": "read_margin", "write": "write_trip"}
