@@ -104,18 +104,22 @@ def lobes(first, second):
     v = v[(v >= low) & (v <= high)]
     gap = np.interp(v, v1, u1) - np.interp(v, v2, u2)
 
-    # Metastable point
+    # Metastable points
     # Inverter 1 lies beyond inverter 2 in the upper lobe and short of it in
-    # the lower, so the gap turns from negative to positive exactly once where
-    # the curves cross between the lobes. Gaps under TOLERANCE are read as
-    # touching, so that noise at the stable points makes no crossing.
+    # the lower, so the gap turns from negative to positive where the curves
+    # cross between the lobes. Gaps under TOLERANCE are read as touching, so
+    # that noise at the stable points makes no crossing. A weak cell can hold
+    # a third stable point between the lobes, with a crossing on each side of
+    # it; each stored state then keeps only the lobe up to its nearest
+    # crossing, so the lower lobe ends at the first rise and the upper lobe
+    # starts at the last.
     sign = np.where(gap > TOLERANCE, 1, np.where(gap < -TOLERANCE, -1, 0))
     marked = np.flatnonzero(sign)
     rises = [(marked[k], marked[k + 1]) for k in range(len(marked) - 1)
              if sign[marked[k]] < 0 and sign[marked[k + 1]] > 0]
-    if len(rises) != 1:
-        raise SnmError(f"the curves cross {len(rises)} times between the lobes, not once: no bistable butterfly")
-    before, after = rises[0]
+    if not rises:
+        raise SnmError("the curves cross 0 times between the lobes: no bistable butterfly")
+    before, after = rises[0][0], rises[-1][1]
 
     upper_index = after + int(np.argmax(gap[after:]))
     lower_index = int(np.argmin(gap[:before + 1]))

@@ -288,3 +288,14 @@ def test_noise_loop_that_never_flips_fails(tmp_path):
     _, figures = common.simulate(tuple(job))
     with pytest.raises(latch.SizingError, match="never left the state BL high"):
         latch.flip_of(figures, "upper", VDD, "noise loop")
+
+
+def test_third_stable_point_keeps_the_outer_lobes():
+    """A shallow middle section gives a third stable point; each state keeps the lobe up to its nearest crossing."""
+    sweep = np.linspace(0, VDD, 1201)
+    weak = np.interp(sweep, [0.0, 0.40, 0.45, 0.70, 0.75, VDD], [VDD, VDD, 0.70, 0.50, 0.0, 0.0])
+    whole = snm.lobes((sweep, np.interp(sweep, [0.0, 0.40, 0.75, VDD], [VDD, VDD, 0.0, 0.0])),
+                      (sweep, np.interp(sweep, [0.0, 0.40, 0.75, VDD], [VDD, VDD, 0.0, 0.0])))
+    found = snm.lobes((sweep, weak), (sweep, weak))
+    assert found.upper == pytest.approx(found.lower, abs=1e-6)
+    assert 0.05 < found.lower < whole.lower
