@@ -56,6 +56,7 @@ check-structure: $(SETUP)
 
 signoff:
 	signoff run signoff/sense_amp.toml
+	signoff run signoff/bitcell.toml
 
 JOBS ?= 2
 sizes: all

@@ -127,10 +127,13 @@ curves with values 1 mV on either side of each limit, to unequal values in
 both orders and to each of these failures.
 
 Note that a read butterfly can cross more than once between its stable
-points. With the access devices widened to 0.9 um, the schematic at ss and fs
-has a third stable point with both nodes near mid-level, and the SNM code
-refuses that butterfly, so read_snm is not measured at those corners. The
-same cell gives 129 mV at tt and ff and 160 mV at sf.
+points. With the access devices widened to 0.9 um, the read butterfly at ss
+and fs has a third stable point with both nodes near mid-level. Each stored
+state then keeps only the lobe between its own stable point and the nearest
+crossing, and the SNM code takes the largest square there
+(tests/test_snm.py::test_third_stable_point_keeps_the_outer_lobes). The same
+cell gives 129 mV at tt and ff and 160 mV at sf, so the planted fault
+access_widened fails read_snm.
 
 4. Second methods
 =================
@@ -197,31 +200,49 @@ compares it with the DC sweep, which must agree within 10 mV.
 The ramp reads slightly low for stored 1 because the cell flips a little
 after the DC trip point while the bitline keeps falling.
 
-5. Results
+5. Layout
+=========
+
+The cell is 3.36 um wide and 3.035 um tall (10.198 um2), drawn by
+gulrow/blocks/bitcell.py from gulrow/blocks/bitcell.toml with the latch
+primitive (the cross-coupled pair) and the column strip (the access row,
+the bitlines, the word line and the rails). From the bottom up it holds the
+substrate tie row with the VSS rail on Metal1, the NMOS row (BL, MPG1, Q,
+MPD1, VSS, MPD2, QB, MPG2, BLB), a gap of 0.80 um in which the gate lines
+run straight from each pull-down to its pull-up, the PMOS row (Q, MPU1, VDD,
+MPU2, QB) in the n-well, and the n-well tie row with the VDD rail on Metal1.
+BL and BLB run on Metal2 over the full height at x = 0.22 um and 3.14 um, so
+that cells abut in a column, and WL crosses the full width on Metal3. Every
+port is labelled on its metal, and Q and QB on Metal1.
+
+The stretch row of at most 6 um2 is missed. With a tie row at each edge and
+the kit's logic rules, the tie rows, pSD.j, the well spacings NW.d and NW.c
+and pSD.c alone take about 2.75 um of height, so 6 um2 at 3.36 um wide
+cannot be reached in this arrangement. A stretch row gates nothing, and
+signoff refuses a pending row under which nothing fails, so the miss is not
+on signoff/pending. Every run of ``signoff run signoff/bitcell.toml`` prints
+it as a note.
+
+6. Results
 ==========
 
-The figures below are schematic figures of the stand-in netlist, which has
-the ports, the internal net names and the sizes of section 1, and not of the
-extracted cell. The stand-in is tests/cases/bitcell.spice, copied to
-netlist/bitcell.spice until the generator writes that file. The figures come
-from the following run, whose values are in
-build/signoff/bitcell.sim.butterfly+read_margin+write_trip/spec/values.csv.
-
-.. code-block:: none
-
-   signoff sim signoff/bitcell.toml butterfly read_margin write_trip --schematic -j 2
-
-Both stored values gave the same figure at every corner, as the schematic has
-no mismatch and both halves are alike.
+The figures below come from a whole run of ``signoff run
+signoff/bitcell.toml`` on the extracted cell, made on a clone of the project
+in the same state as its CI run. DRC (the kit's full deck, LU.b included),
+LVS and extraction pass, and the planted fault access_widened is caught.
+Both stored values gave the same figure at every corner, as the cell has no
+mismatch there and both halves are alike. The benches are DC sweeps, so the
+extracted wiring capacitance (2.90 fF) leaves these figures equal to those
+of the schematic.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
    * - Corner
-     - hold_snm_mv
+     - hold_snm_mv (stretch)
      - read_snm_mv
-     - write_trip_mv
+     - write_trip_mv (stretch)
    * - tt, 1.2 V, 27 C
      - 479.15
      - 236.87
@@ -248,9 +269,7 @@ no mismatch and both halves are alike.
      - at least 300
 
 The same run drew the 40 mismatch samples of the read_snm_mismatch row at
-tt. The lowest read_snm_mv was 217.03 mV (sample 36, whose other stored
-value gave 236.29 mV), against a limit of 100 mV, and the 80 values spread
-from 217.03 mV to 276.31 mV with a sigma of 11.5 mV.
-
-The figures of the CI run on the extracted cell will be added here, each with
-its run, once the layout exists.
+tt on the extracted cell. The lowest read_snm_mv was 202.68 mV (sample 24,
+whose other stored value gave 253.04 mV), against a limit of 100 mV, and the
+80 values spread from 202.68 mV to 261.04 mV. The width is 3.36 um and the
+area 10.198 um2.

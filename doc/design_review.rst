@@ -208,3 +208,50 @@ The two cases are listed below with their fix and state.
        built yet, and the rule is recorded on the pending row
        gulrow:r2:column_mux.
      - open
+
+3. Release 2 findings
+=====================
+
+Section 7 of Gulrow Architecture was read by one reviewer against the
+requirements, the whole plan and the locked Release 2 rows, as recorded in
+the Design Review of the Gulrow Plan, section 3. The findings are listed
+below with the test or run that closes each one. Only those that concern
+the bitcell can be closed before the column periphery and the array are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 48 12
+
+   * - Finding
+     - Failing case
+     - Test or run that closes it
+     - State
+   * - DR-18
+     - A narrower pull-down could not fail read_snm at any legal width, so
+       the bitcell fault could never be caught.
+     - The fault access_widened (access devices at 0.9 um) is caught by
+       ``signoff run signoff/bitcell.toml``.
+     - closed by the fault run of doc/bitcell.rst, section 6 (129 mV at tt
+       and ff against the 150 mV limit)
+   * - DR-19
+     - A removed precharge device could not make the pattern test misread,
+       because the read mux held the bitlines through the sense amplifier's
+       trio and every read followed a write of the same value.
+     - precharge_removed fails spec:errors in ``signoff run
+       signoff/array8x8.toml``.
+     - open; the column periphery and the array are not built yet
+   * - DR-20
+     - The array's CI budget was four to five times too small.
+     - ``.ci/run`` timed under ``taskset -c 0,1`` within 60 minutes with
+       the array benches at every corner on the four corner words.
+     - open; the array is not built yet
+   * - DR-21
+     - Access time was timed from the wrong edge.
+     - A bench case whose read returns no rising output prints 999.
+     - open; the array bench is not built yet
+   * - DR-22
+     - Random supply noise in series with the supply stopped ngspice.
+     - The aggressor bench runs at every corner in ``signoff run`` with no
+       ngspice error.
+     - open; the aggressor bench is not built yet

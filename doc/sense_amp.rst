@@ -284,44 +284,44 @@ data values at each corner, and the offset as abs(mean) + 3 sigma over the
      - Static latch (nA)
      - Static diff (nA)
    * - tt
-     - 171.5
+     - 172.6
      - 368.1
-     - 73.0
+     - 64.9
      - 262.1
-     - 0.5
+     - 0.4
      - 59050
    * - ss
-     - 281.5
+     - 285.8
      - 601.8
-     - 58.8
+     - 52.4
      - 127.7
-     - 3.1
+     - 2.8
      - 28749
    * - ff
-     - 111.4
+     - 112.0
      - 257.3
-     - 89.6
+     - 79.7
      - 508.4
-     - 0.7
+     - 0.6
      - 109883
    * - sf
-     - 168.0
+     - 171.5
      - 352.9
-     - 72.9
+     - 64.8
      - 240.4
-     - 0.6
+     - 0.4
      - 53414
    * - fs
-     - 175.8
+     - 174.7
      - 405.1
-     - 73.1
+     - 65.0
      - 283.5
-     - 0.8
+     - 0.7
      - 64725
 
-The offset at tt is 35.1 mV for the latch and 63.3 mV for the
-differential amplifier. The latch is about twice as fast and takes between a half
-and a sixth of the energy, because the differential amplifier draws its tail
+The offset at tt is 36.6 mV for the latch and 65.5 mV for the
+differential amplifier. The latch is about twice as fast and takes between
+a half and a sixth of the energy, because the differential amplifier draws its tail
 current (about 59 uA at tt) for as long as SAE is high, while the latch
 draws none once it has resolved. This agrees with the report's conclusion
 in section 4.3 and chapter 5. The comparison gates nothing. The tail current

@@ -9,7 +9,10 @@ written once.
 The first block is a latch sense amplifier with an inverting output stage on
 each side, pitch-matched to two 3.36 um columns. Its specification holds DRC, LVS, area
 and pitch, and offset, delay, energy, static current and supply-step rows at
-five corners after extraction. The rows not met yet are listed in
+five corners after extraction. The second block is the 6T bitcell of
+Release 2, one 3.36 um column wide, drawn under the kit's logic rules with
+its own ties, with hold and read noise margin and write trip benches
+(doc/bitcell.rst). The rows not met yet are listed in
 `signoff/pending`.
 
 ## 1. Getting started
@@ -50,12 +53,13 @@ cells and runs it before the tests.
 
 The project needs the `signoff` tool, which is installed on the machine at
 `/usr/local/bin/signoff`, together with ngspice, Magic, KLayout and Netgen.
-`make signoff` runs `signoff run signoff/sense_amp.toml` on what `make` has
-built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`make signoff` runs `signoff run signoff/sense_amp.toml` and
+`signoff run signoff/bitcell.toml` on what `make` has built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds the items that are still open, one row each
 with its reason.
 
 `.ci/run` is the CI job. It installs what it uses, runs `make test` and
-`make`, then runs `signoff run signoff/sense_amp.toml` on the result, and
-prints `signoff/pending`.
+`make`, then runs `signoff run signoff/sense_amp.toml` and
+`signoff run signoff/bitcell.toml` on the result, fails when either fails,
+and prints `signoff/pending`.
