@@ -18,6 +18,24 @@ def device_line(device):
     return f"X{device['name']} {pins} {MODELS[device['kind']]} {sizes}"
 
 
+def devices(table, params):
+    """Every transistor of a device table with its nets and its size from the parameter file.
+
+    A row is name, kind, d, g, s, size source and, where the block has a
+    layout, the primitive that places the device.
+    """
+    found = []
+    for name, kind, drain, gate, source, sized, *placed in table:
+        size = params["devices"][sized]
+        body = "VSS" if kind == "nmos" else "VDD"
+        device = {"name": name, "kind": kind, "pins": {"d": drain, "g": gate, "s": source, "b": body},
+                  "w": size["w"], "l": size["l"], "nf": size["nf"]}
+        if placed:
+            device["primitive"] = placed[0]
+        found.append(device)
+    return found
+
+
 def subckt(name, ports, devices, command):
     """The whole netlist text of one block, with the command that writes it."""
     lines = [

@@ -5,15 +5,11 @@
 import math
 import pathlib
 
-import numpy as np
-
-from laygo2.object.database import Design
-
 from .. import netlist, params as parameter_file
 from ..primitives import column_strip, guard_ring, latch
 from ..tech import check_kit, rules as r
-from ..tech.mos import NMOS, PMOS, Strip, clearance, draw_strip, layout_strip
-from ..tech.sketch import Sketch, nm
+from ..tech.mos import assemble, NMOS, PMOS, Strip, clearance, draw_strip, layout_strip
+from ..tech.sketch import Sketch
 from . import bitcell_circuit as circuit
 
 PARAMETERS = pathlib.Path(__file__).resolve().parent / "bitcell.toml"
@@ -128,14 +124,7 @@ def build_sketch(params, kit="ihp-sg13g2"):
 
 def build_design(params, kit="ihp-sg13g2"):
     """The cell as a laygo2 design: strip template instances and one instance of routing."""
-    sketch, instances = build_sketch(params, kit)
-    design = Design(name=params["cell"]["name"], libname="gulrow")
-    for template, name, strip, (x, y), transform in instances:
-        instance = template.generate(name=name, transform=transform, params={"strip": strip})
-        instance.xy = np.array([nm(x), nm(y)])
-        design.append(instance)
-    design.append(sketch.instance())
-    return design
+    return assemble(params["cell"]["name"], *build_sketch(params, kit))
 
 
 # ------------------------------------------------------------------------------

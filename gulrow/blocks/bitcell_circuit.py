@@ -2,6 +2,8 @@
 # bitcell_circuit.py  6T bitcell devices and nets
 # ==============================================================================
 
+from .. import netlist
+
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
@@ -23,10 +25,4 @@ SIZED = sorted({row[5] for row in TABLE})
 
 def devices(params):
     """Every transistor of the cell with its nets and its size from the parameter file."""
-    found = []
-    for name, kind, drain, gate, source, sized, primitive in TABLE:
-        size = params["devices"][sized]
-        body = "VSS" if kind == "nmos" else "VDD"
-        found.append({"name": name, "kind": kind, "pins": {"d": drain, "g": gate, "s": source, "b": body},
-                      "w": size["w"], "l": size["l"], "nf": size["nf"], "primitive": primitive})
-    return found
+    return netlist.devices(TABLE, params)

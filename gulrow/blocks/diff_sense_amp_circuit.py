@@ -2,6 +2,8 @@
 # diff_sense_amp_circuit.py  Differential sense amplifier devices and nets
 # ==============================================================================
 
+from .. import netlist
+
 PORTS = ["BL", "BLB", "PRE_N", "SAE", "SAE_N", "Q", "Q_N", "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
@@ -36,10 +38,4 @@ SIZED = sorted({row[5] for row in TABLE})
 
 def devices(params):
     """Every transistor of the cell with its nets and its size from the parameter file."""
-    found = []
-    for name, kind, drain, gate, source, sized in TABLE:
-        size = params["devices"][sized]
-        body = "VSS" if kind == "nmos" else "VDD"
-        found.append({"name": name, "kind": kind, "pins": {"d": drain, "g": gate, "s": source, "b": body},
-                      "w": size["w"], "l": size["l"], "nf": size["nf"]})
-    return found
+    return netlist.devices(TABLE, params)

@@ -6,6 +6,7 @@ import dataclasses
 import math
 
 import numpy as np
+from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 from laygo2.object.template import UserDefinedTemplate
 
@@ -251,3 +252,18 @@ def via(sketch, lower, x, y, net=None, upper_pad=None, across=None):
     side = across / 2 if across else pad
     sketch.box(lower, x - side, y - pad, x + side, y + pad, net)
     sketch.box(upper, x - side, y - pad, x + side, y + pad, net)
+
+
+# ------------------------------------------------------------------------------
+# Cell assembly
+# ------------------------------------------------------------------------------
+
+def assemble(name, sketch, instances):
+    """A cell as a laygo2 design: strip template instances and one instance of routing."""
+    design = Design(name=name, libname="gulrow")
+    for template, label, strip, (x, y), transform in instances:
+        instance = template.generate(name=label, transform=transform, params={"strip": strip})
+        instance.xy = np.array([nm(x), nm(y)])
+        design.append(instance)
+    design.append(sketch.instance())
+    return design
