@@ -84,8 +84,9 @@ The findings are listed below with the test or run that shows each one fixed.
      - The planned CI run took 79 to 110 minutes on 2 cores.
      - ``.ci/run`` timed once under ``taskset -c 0,1``, with the time of each
        stage that it prints recorded in the datasheet.
-     - open; ``.ci/run`` with the longer search trials has not been timed
-       under ``taskset -c 0,1`` yet
+     - closed by the run of ``.ci/run`` under ``taskset -c 0,1`` recorded
+       in doc/sense_amp_offset.rst, section 7: 1523 s in all, within the
+       60 minutes
    * - DR-8
      - The own LU.b and SNM checks were each compared against a method with
        the same blind spot.

@@ -315,3 +315,42 @@ its place. On the sizes of attempt 5 the 40 samples gave a lower 3-sigma
 bound of -55.33 mV, so spec:offset fails. tail_shrunk narrows the tail from
 0.84 to 0.6 um and fails spec:delay. decision_swapped is described under
 DR-6 and DR-12 above. All three were caught in the run of section 2.
+
+7. CI time
+==========
+
+``.ci/run`` was run once on a clean clone of main at 5b02b6f, with an empty
+HOME, a copy of shared/ beside it and CI=true, restricted to two cores by
+``taskset -c 0,1``, while other runs of this work used the remaining six
+cores. It passed, both sign-off runs ended with SIGNOFF PASS, and it took
+1523 s (25 minutes) in all. The table below gives the stages as it printed
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Stage
+     - Time (s)
+   * - tools
+     - 0
+   * - Debian packages
+     - 3
+   * - Python packages
+     - 27
+   * - tests (368 passed, 4 listed misses)
+     - 192
+   * - build
+     - 1
+   * - ``signoff run signoff/sense_amp.toml``
+     - 1266
+   * - ``signoff run signoff/bitcell.toml``
+     - 34
+
+Within the sense amplifier's run the spec group took 555 s and the faults
+709 s. The spec group holds about 750 transients (40 offset searches of 13
+to 15 trials, three supply-step searches at each of five corners, and five
+sense cycles), so a transient costs about 1.5 core seconds on the extracted
+cell with the 2.7 ns trials of section 1, against about 0.6 core seconds
+with the 1.7 ns trials before. The 60-minute limit on two cores holds with
+about 35 minutes to spare.
