@@ -9,9 +9,9 @@ import sys
 
 import numpy as np
 
-from . import snm
+from . import curves, snm
 
-STEP = 1e-3                         # V, sweep step of the bitcell benches
+STEP = curves.STEP                  # V, sweep step of the bitcell benches
 SCALE = "v-sweep"                   # first column of every curve file
 STORED = (1, 0)                     # order of the printed figures, Q high first
 
@@ -34,40 +34,11 @@ class MarginError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def read_table(path, columns, vdd, falling=False, step=STEP):
-    """(sweep, *columns) arrays of one bench curve file; a missing, unreadable or short file is an error.
-
-    The sweep must run from 0 V to vdd (from vdd to 0 V when falling) at
-    every step in the same direction.
-    """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MarginError(f"no curve file {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != [SCALE, *columns]:
-        raise MarginError(f"{path}: the header does not name {SCALE} and {', '.join(columns)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise MarginError(f"{path}, line {number}: unreadable row '{line.strip()}'") from None
-        if len(row) != 1 + len(columns):
-            raise MarginError(f"{path}, line {number}: {len(row)} columns, not {1 + len(columns)}")
-        rows.append(row)
-    data = np.array(rows).reshape(-1, 1 + len(columns))
-    if not np.all(np.isfinite(data)):
-        raise MarginError(f"{path}: a value is not finite")
-
-    expected = int(round(vdd / step)) + 1
-    if len(data) < expected:
-        raise MarginError(f"{path}: {len(data)} points, fewer than the {expected} of a sweep across {vdd} V")
-    sweep = data[:, 0]
-    start, end = (vdd, 0.0) if falling else (0.0, vdd)
-    if np.any(np.diff(sweep) * (-1 if falling else 1) <= 0):
-        raise MarginError(f"{path}: the sweep does not {'fall' if falling else 'rise'} at every step")
-    if abs(sweep[0] - start) > step / 2 or abs(sweep[-1] - end) > step / 2:
-        raise MarginError(f"{path}: the sweep runs from {sweep[0]} V to {sweep[-1]} V, not {start} V to {end} V")
+    """(sweep, *columns) arrays of one bench curve file; a missing, unreadable or short file is an error."""
+    try:
+        data = curves.read(path, [SCALE, *columns], vdd, falling=falling, step=step)
+    except curves.CurveError as error:
+        raise MarginError(f"{error}") from None
     return [data[:, k] for k in range(1 + len(columns))]
 
 

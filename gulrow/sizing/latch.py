@@ -8,7 +8,7 @@ import pathlib
 
 import numpy as np
 
-from .. import netlist, snm
+from .. import curves, netlist, snm
 from . import common
 
 VTC = common.BENCHES / "sizing" / "latch_vtc.sp"
@@ -55,35 +55,11 @@ def widths(nmos_width, drawn):
 
 def read_curve(path, vdd, step=STEP):
     """(input, BL, BLB) arrays of one latch_vtc.sp run; a missing, unreadable or short file is an error."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise SizingError(f"no transfer curve {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split()[1:] != COLUMNS:
-        raise SizingError(f"{path}: the header does not name the scale and {', '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            row = [float(field) for field in line.split()]
-        except ValueError:
-            raise SizingError(f"{path}, line {number}: unreadable row '{line.strip()}'") from None
-        if len(row) != 1 + len(COLUMNS):
-            raise SizingError(f"{path}, line {number}: {len(row)} columns, not {1 + len(COLUMNS)}")
-        rows.append(row)
-    data = np.array(rows).reshape(-1, 1 + len(COLUMNS))
-    if not np.all(np.isfinite(data)):
-        raise SizingError(f"{path}: a value is not finite")
-
-    expected = int(round(vdd / step)) + 1
-    if len(data) < expected:
-        raise SizingError(f"{path}: {len(data)} points, fewer than the {expected} of a 0 to {vdd} V sweep")
-    sweep = data[:, 1]
-    if np.any(np.diff(sweep) <= 0):
-        raise SizingError(f"{path}: the input sweep does not rise at every step")
-    if abs(sweep[0]) > step / 2 or abs(sweep[-1] - vdd) > step / 2:
-        raise SizingError(f"{path}: the sweep runs from {sweep[0]} V to {sweep[-1]} V, not 0 to {vdd} V")
-    return sweep, data[:, 2], data[:, 3]
+    try:
+        data = curves.read(path, ["v-sweep", *COLUMNS], vdd, sweep=1, step=step, what="transfer curve")
+    except curves.CurveError as error:
+        raise SizingError(f"{error}") from None
+    return data[:, 1], data[:, 2], data[:, 3]
 
 
 def threshold(sweep, output):
