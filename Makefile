@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff sizes mc sizing crossings compare clean
+.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -67,11 +67,14 @@ SEED ?= 0
 mc: all
 	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED) $(if $(SCHEMATIC),--schematic)
 
+bitcell-mc: all
+	$(PYTHON) -m gulrow.bitcell_mc --runs $(RUNS) --seed $(SEED)
+
 sizing: all
 	$(PYTHON) -m gulrow.sizing
 
 crossings: all
-	$(PYTHON) -m gulrow.crossings
+	$(PYTHON) -m gulrow.crossings $(if $(PARTS),--parts $(PARTS))
 
 compare: all
 	$(PYTHON) -m gulrow.compare
