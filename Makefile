@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare clean
+.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare compare-bitcell clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -78,6 +78,9 @@ crossings: all
 
 compare: all
 	$(PYTHON) -m gulrow.compare
+
+compare-bitcell: all
+	$(PYTHON) -m gulrow.peer_bitcell --jobs $(JOBS)
 
 clean:
 	rm -rf build
