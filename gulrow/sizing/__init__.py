@@ -1,3 +1,3 @@
 # ==============================================================================
-# __init__.py  Sizing flow of the latch sense amplifier
+# __init__.py  Sizing flow of the sense amplifier and bitcell
 # ==============================================================================

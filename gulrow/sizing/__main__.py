@@ -10,11 +10,11 @@ import time
 
 from . import common
 
-PARTS = ["latch", "devices", "stage", "offset_area"]
+PARTS = ["latch", "devices", "stage", "offset_area", "bitcell"]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m gulrow.sizing", description="Sizing flow of the latch sense amplifier.")
+    parser = argparse.ArgumentParser(prog="python3 -m gulrow.sizing", description="Sizing flow of the latch sense amplifier and the bitcell.")
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("--parts", nargs="+", choices=PARTS, default=PARTS)
     args = parser.parse_args(argv)

@@ -5,6 +5,7 @@
 import concurrent.futures
 import copy
 import csv
+import functools
 import os
 import pathlib
 import tomllib
@@ -28,51 +29,51 @@ class SizingError(RuntimeError):
 # Corners and sizes
 # ------------------------------------------------------------------------------
 
-def corners():
-    """{name: (process, vdd, temp, passives)} of the specification's corners."""
-    table = tomllib.loads(LIMITS.read_text()).get("corner", [])
+def corners(limits=LIMITS):
+    """{name: (process, vdd, temp, passives)} of the corners of a specification table."""
+    table = tomllib.loads(pathlib.Path(limits).read_text()).get("corner", [])
     found = {row["name"]: (row["process"], row["vdd"], row["temp"], row.get("cap", "typ")) for row in table}
     if not found:
-        raise SizingError(f"{LIMITS} names no corner")
+        raise SizingError(f"{limits} names no corner")
     return found
 
 
-def params(changes=None, base=None):
+def params(changes=None, base=None, pairs=PAIRS):
     """The block parameters with {device: {key: value}} changed, each pair kept alike."""
     result = copy.deepcopy(base or sense_amp.load())
     for name, change in (changes or {}).items():
-        twins = [name] + [other for first, second in PAIRS.items() for other in (first, second)
+        twins = [name] + [other for first, second in pairs.items() for other in (first, second)
                           if name in (first, second) and other != name]
         for device in twins:
             if device not in result["devices"]:
-                raise SizingError(f"no device {device} in the sense amplifier")
+                raise SizingError(f"no device {device} in {result['cell']['name']}")
             result["devices"][device].update(change)
     return result
 
 
-def schematic(changes=None, base=None):
-    """The sense_amp subcircuit text with the changed sizes."""
-    values = params(changes, base)
-    return netlist.subckt(values["cell"]["name"], circuit.PORTS, circuit.devices(values), "make sizing")
+def schematic(changes=None, base=None, block=circuit, pairs=PAIRS):
+    """The subcircuit text of a block (the sense amplifier unless named) with the changed sizes."""
+    values = params(changes, base, pairs)
+    return netlist.subckt(values["cell"]["name"], block.PORTS, block.devices(values), "make sizing")
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(job):
+def simulate(job, limits=LIMITS):
     """One ngspice run: (key, bench, cells, corner, params, folder, may_fail) to (key, figures)."""
     key, bench, cells, corner, overrides, folder, may_fail = job
-    process, vdd, temp, passives = corners()[corner]
+    process, vdd, temp, passives = corners(limits)[corner]
     values = {"vdd": vdd} | (overrides or {})
     text = spice.deck(bench, cells, process, values, temp, passives=passives)
     return key, spice.run(text, folder, may_fail=may_fail)
 
 
-def run_all(jobs, workers=None):
-    """Every job on its own core; {key: figures}."""
+def run_all(jobs, workers=None, limits=LIMITS):
+    """Every job on its own core, corners from the given table; {key: figures}."""
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
-        return dict(pool.map(simulate, jobs))
+        return dict(pool.map(functools.partial(simulate, limits=limits), jobs))
 
 
 def single(figures, name, where):
