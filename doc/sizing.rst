@@ -7,9 +7,10 @@ Sizing of the Latch Sense Amplifier
 
 ``make sizing`` runs the sizing method of "Design of a Low Power Latch Based
 SRAM Sense Amplifier", section 3.3, on the schematic netlist of the cell, with
-one ngspice process a core and every run in a folder of its own. It has four
+one ngspice process a core and every run in a folder of its own. It has five
 parts, each a module of gulrow/sizing/, and writes CSV files, PNG plots and
-the report build/sizing/report.txt. The plots below are copies of those
+the report build/sizing/report.txt. The fifth part sizes the 6T bitcell
+(section 9). The plots below are copies of those
 written by the run, kept in doc/sizing/ as small views.
 
 .. list-table::
@@ -33,6 +34,10 @@ written by the run, kept in doc/sizing/ as small views.
    * - offset_area
      - Pelgrom estimate and a 20-sample Monte Carlo for 16 latch NMOS sizes
      - 309 s
+   * - bitcell
+     - bitcell pull-down and pull-up widths, each against read SNM at fs,
+       write trip at sf and drawn area
+     - 5 s (3 workers)
 
 Every figure in this report comes from one run of ``make sizing`` on the
 sizes of gulrow/blocks/sense_amp.toml, unless it names another command. The
@@ -323,3 +328,157 @@ runs show that the true figure lies above it, so DR-9 stays open. The
 spread. The mean of -4 to -7 mV comes from the unequal extracted coupling of BL and BLB, and
 bringing it under the 3 mV of the design target is layout work on the
 routes of doc/sense_amp_layout.rst, section 5.
+
+9. Bitcell
+==========
+
+The bitcell part sweeps the width of the pull-down pair (MPD1, MPD2) and of
+the pull-up pair (MPU1, MPU2) of the 6T cell. Each pair is kept alike, and
+the other devices stay at the sizes of gulrow/blocks/bitcell.toml (pull-down
+0.45 um, pull-up 0.15 um, access 0.30 um). Every point is simulated on the
+schematic with the read margin bench at fs and the write trip bench at sf,
+both at 1.2 V and 27 C from the corner table of the bitcell specification,
+and each figure is the lower of the two stored values. At the sizes of the
+toml these are the corners of least read SNM and least write trip (6T
+Bitcell, section 6). The area is the 3.36 um column pitch times the least
+height at which the generator stacks the rows, found with the frame raised
+to 10 um. The cell is then drawn in that height, and a size that the
+generator refuses is recorded as not drawable, never as a zero area. A run
+that fails or leaves unreadable curves stops the part with its run folder
+named.
+
+The rows of the bitcell specification that bear on the sweep are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Limit
+     - Kind
+   * - read SNM
+     - at least 150 mV at every corner
+     - binding
+   * - write trip
+     - at least 300 mV
+     - stretch
+   * - area
+     - at most 6 um2
+     - stretch, missed by the drawn cell at 10.198 um2
+
+Among the drawable points whose read SNM at fs is at least 150 mV and whose
+write trip at sf is at least 300 mV, the point of least area is chosen.
+Equal areas go to the greater read SNM at fs and then to the narrower
+device, so the order of the points never decides. No point comes near the
+area row, so it does not enter the rule.
+
+The table below gives every point of one run of ``make sizing``. The point
+of the toml is shared by both sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 18 18 15 15
+
+   * - Pair
+     - W (um)
+     - Read SNM fs (mV)
+     - Write trip sf (mV)
+     - Area (um2)
+     - Note
+   * - MPD1, MPD2
+     - 0.300
+     - 184.42
+     - 369.63
+     - 9.694
+     - chosen
+   * - MPD1, MPD2
+     - 0.375
+     - 198.49
+     - 357.63
+     - 9.946
+     -
+   * - MPD1, MPD2
+     - 0.450
+     - 211.05
+     - 346.63
+     - 10.198
+     - toml
+   * - MPD1, MPD2
+     - 0.550
+     - 225.43
+     - 334.62
+     - 10.534
+     -
+   * - MPD1, MPD2
+     - 0.650
+     - 237.46
+     - 323.62
+     - 10.870
+     -
+   * - MPD1, MPD2
+     - 0.800
+     - 252.03
+     - 310.62
+     - 11.374
+     -
+   * - MPU1, MPU2
+     - 0.150
+     - 211.05
+     - 346.63
+     - 10.198
+     - toml, chosen
+   * - MPU1, MPU2
+     - 0.200
+     - 206.91
+     - 354.62
+     - 10.265
+     -
+   * - MPU1, MPU2
+     - 0.250
+     - 211.83
+     - 335.62
+     - 10.433
+     -
+   * - MPU1, MPU2
+     - 0.300
+     - 217.29
+     - 313.62
+     - not drawable
+     -
+   * - MPU1, MPU2
+     - 0.400
+     - 226.87
+     - 269.62
+     - not drawable
+     -
+
+Each 0.1 um of pull-down width adds about 13.5 mV of read SNM at fs, takes
+about 12 mV off the write trip at sf and adds 0.1 um of height (0.336 um2).
+Every pull-down point meets both rows, so the rule takes the narrowest,
+0.30 um, at 9.694 um2. That is 0.504 um2 (4.9%) below the drawn cell and
+still far above the stretch row. It lowers the cell ratio from the 1.5 of
+Gulrow Architecture, section 7.2, to 1.0.
+
+.. image:: sizing/bitcell_pull_down_w.png
+
+The pull-up of the toml, 0.15 um, is chosen and kept. Every wider pull-up
+adds area, and the generator refuses 0.30 um and 0.40 um because the Q and
+QB gate heads come closer than Gat_b with the pair_spread of the toml
+(0.08 um). At 0.40 um the write trip also misses its row. Between 0.15 um
+and 0.20 um the read SNM falls and the write trip rises as the pull-up is
+widened. This is the narrow-width behaviour of the sg13_lv PMOS model, whose
+current per micron of width falls steeply above the 0.15 um minimum, so the
+pull-up does not grow stronger until it is wider than about 0.20 um.
+
+.. image:: sizing/bitcell_pull_up_w.png
+
+The sweep therefore moves the pull-down from 0.45 um to 0.30 um and leaves
+the pull-up and the access devices alone. The two sweeps move one pair at a
+time, so the chosen pull-down has not been tried with any other pull-up. The
+sweep judges the read SNM at fs alone, while the row holds at every corner
+and the mismatch row takes 40 samples. At the sizes of the toml, ss gives
+nearly the same read SNM as fs (211.23 against 211.05 mV). The move must
+therefore pass a whole sign-off run on the extracted cell before
+gulrow/blocks/bitcell.toml is changed, and until then the drawn cell keeps
+its 0.45 um pull-down.
