@@ -233,7 +233,7 @@ built.
        the bitcell fault could never be caught.
      - The fault access_widened (access devices at 0.9 um) is caught by
        ``signoff run signoff/bitcell.toml``.
-     - closed by the fault run of doc/bitcell.rst, section 6 (129 mV at tt
+     - closed by the fault run of doc/bitcell.rst, section 8.3 (129 mV at tt
        and ff against the 150 mV limit)
    * - DR-19
      - A removed precharge device could not make the pattern test misread,

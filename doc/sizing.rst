@@ -1,6 +1,6 @@
-===================================
-Sizing of the Latch Sense Amplifier
-===================================
+=============================================
+Sizing of the Sense Amplifier and the Bitcell
+=============================================
 
 1. Flow
 =======
@@ -336,16 +336,17 @@ The bitcell part sweeps the width of the pull-down pair (MPD1, MPD2) and of
 the pull-up pair (MPU1, MPU2) of the 6T cell. Each pair is kept alike, and
 the other devices stay at the sizes of gulrow/blocks/bitcell.toml (pull-down
 0.45 um, pull-up 0.15 um, access 0.30 um). Every point is simulated on the
-schematic with the read margin bench at fs and the write trip bench at sf,
-both at 1.2 V and 27 C from the corner table of the bitcell specification,
-and each figure is the lower of the two stored values. At the sizes of the
-toml these are the corners of least read SNM and least write trip (6T
-Bitcell, section 6). The area is the 3.36 um column pitch times the least
-height at which the generator stacks the rows, found with the frame raised
-to 10 um. The cell is then drawn in that height, and a size that the
-generator refuses is recorded as not drawable, never as a zero area. A run
-that fails or leaves unreadable curves stops the part with its run folder
-named.
+schematic with the read margin bench at fs (1.2 V, 27 C) and at the fs
+crossing (1.08 V, 125 C), and with the write trip bench at sf (1.2 V,
+27 C), and each figure is the lower of the two stored values. At the sizes
+of the toml, fs gives the least read SNM of the five corners and the fs
+crossing the least of the whole operating range, and sf the least write
+trip of the five corners (6T Bitcell, sections 4 and 6). The area is the
+3.36 um column pitch times the least height at which the generator stacks
+the rows, found with the frame raised to 10 um. The cell is then drawn in
+that height, and a size that the generator refuses is recorded as not
+drawable, never as a zero area. A run that fails or leaves unreadable
+curves stops the part with its run folder named.
 
 The rows of the bitcell specification that bear on the sweep are listed
 below.
@@ -367,118 +368,140 @@ below.
      - at most 6 um2
      - stretch, missed by the drawn cell at 10.198 um2
 
-Among the drawable points whose read SNM at fs is at least 150 mV and whose
-write trip at sf is at least 300 mV, the point of least area is chosen.
-Equal areas go to the greater read SNM at fs and then to the narrower
-device, so the order of the points never decides. No point comes near the
-area row, so it does not enter the rule.
+The read SNM must clear its 150 mV row at fs and at the fs crossing by a
+guard of 9.70 mV, one sigma of the read margin under mismatch from ``make
+bitcell-mc RUNS=1000 SEED=0`` (6T Bitcell, section 5), so that a cell one
+sigma down still meets the binding row over the whole operating range. The
+write trip must meet its stretch line of 300 mV at sf. Among the drawable
+points that do both, the point of least area is chosen. Equal areas go to
+the greater read SNM at fs and then to the narrower device, so the order of
+the points never decides. No point comes near the area row, so it does not
+enter the rule.
 
 The table below gives every point of one run of ``make sizing``. The point
 of the toml is shared by both sweeps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 18 18 15 15
+   :widths: 18 10 15 17 15 13 12
 
    * - Pair
      - W (um)
      - Read SNM fs (mV)
+     - Read SNM fs, 1.08 V, 125 C (mV)
      - Write trip sf (mV)
      - Area (um2)
      - Note
    * - MPD1, MPD2
      - 0.300
      - 184.42
+     - 143.02
      - 369.63
      - 9.694
-     - chosen
+     -
    * - MPD1, MPD2
      - 0.375
      - 198.49
+     - 154.58
      - 357.63
      - 9.946
      -
    * - MPD1, MPD2
+     - 0.400
+     - 202.85
+     - 158.16
+     - 353.63
+     - 10.030
+     -
+   * - MPD1, MPD2
      - 0.450
      - 211.05
+     - 164.87
      - 346.63
      - 10.198
-     - toml
+     - toml, chosen
    * - MPD1, MPD2
      - 0.550
      - 225.43
+     - 176.57
      - 334.62
      - 10.534
      -
    * - MPD1, MPD2
      - 0.650
      - 237.46
+     - 186.27
      - 323.62
      - 10.870
      -
    * - MPD1, MPD2
      - 0.800
      - 252.03
+     - 197.82
      - 310.62
      - 11.374
      -
    * - MPU1, MPU2
      - 0.150
      - 211.05
+     - 164.87
      - 346.63
      - 10.198
      - toml, chosen
    * - MPU1, MPU2
      - 0.200
      - 206.91
+     - 163.91
      - 354.62
      - 10.265
      -
    * - MPU1, MPU2
      - 0.250
      - 211.83
+     - 170.37
      - 335.62
      - 10.433
      -
    * - MPU1, MPU2
      - 0.300
      - 217.29
+     - 176.91
      - 313.62
      - not drawable
      -
    * - MPU1, MPU2
      - 0.400
      - 226.87
+     - 187.99
      - 269.62
      - not drawable
      -
 
-Each 0.1 um of pull-down width adds about 13.5 mV of read SNM at fs, takes
-about 12 mV off the write trip at sf and adds 0.1 um of height (0.336 um2).
-Every pull-down point meets both rows, so the rule takes the narrowest,
-0.30 um, at 9.694 um2. That is 0.504 um2 (4.9%) below the drawn cell and
-still far above the stretch row. It lowers the cell ratio from the 1.5 of
-Gulrow Architecture, section 7.2, to 1.0.
+Each 0.1 um of pull-down width adds about 13.5 mV of read SNM at fs and
+about 11 mV at the fs crossing, takes about 12 mV off the write trip at sf
+and adds 0.1 um of height (0.336 um2). Every pull-down point meets the
+write trip line. At the fs crossing, 0.30 um misses the 150 mV row itself
+(143.02 mV), and 0.375 um and 0.40 um meet it by only 4.58 mV and 8.16 mV,
+less than the guard. The narrowest point that clears the guard is 0.45 um,
+the size of the toml, so the pull-down is kept. A pull-down of 0.40 um
+would save 0.168 um2 (1.6%) and leave the area row as far out of reach.
 
 .. image:: sizing/bitcell_pull_down_w.png
 
 The pull-up of the toml, 0.15 um, is chosen and kept. Every wider pull-up
 adds area, and the generator refuses 0.30 um and 0.40 um because the Q and
 QB gate heads come closer than Gat_b with the pair_spread of the toml
-(0.08 um). At 0.40 um the write trip also misses its row. Between 0.15 um
+(0.08 um). At 0.40 um the write trip also misses its line. Between 0.15 um
 and 0.20 um the read SNM falls and the write trip rises as the pull-up is
-widened. This is the narrow-width behaviour of the sg13_lv PMOS model, whose
-current per micron of width falls steeply above the 0.15 um minimum, so the
-pull-up does not grow stronger until it is wider than about 0.20 um.
+widened. A single-device DC run, made once outside the flow, gave a current
+per micron of width of the sg13_lv PMOS at fs that falls from about 274 to
+209 uA/um between these widths, so the pull-up does not grow stronger until
+it is wider than about 0.20 um.
 
 .. image:: sizing/bitcell_pull_up_w.png
 
-The sweep therefore moves the pull-down from 0.45 um to 0.30 um and leaves
-the pull-up and the access devices alone. The two sweeps move one pair at a
-time, so the chosen pull-down has not been tried with any other pull-up. The
-sweep judges the read SNM at fs alone, while the row holds at every corner
-and the mismatch row takes 40 samples. At the sizes of the toml, ss gives
-nearly the same read SNM as fs (211.23 against 211.05 mV). The move must
-therefore pass a whole sign-off run on the extracted cell before
-gulrow/blocks/bitcell.toml is changed, and until then the drawn cell keeps
-its 0.45 um pull-down.
+The study therefore leaves the bitcell at the sizes of Gulrow Architecture,
+section 7.2, and no attempt is recorded. The two sweeps move one pair at a
+time, so combinations are not covered by this part. A grid of the pull-down
+and pull-up widths and lengths and the access width and length, run once
+outside the flow, is described with the crossings in 6T Bitcell, section 6.

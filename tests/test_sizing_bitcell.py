@@ -18,12 +18,13 @@ PULL_DOWN, PULL_UP = bitcell.SWEEPS
 DRAWN_AREA = 3.36 * 3.035                       # um2, the drawn cell
 
 
-def point(value, read, write, area, label="MPD1, MPD2 W"):
-    return {"label": label, "value": value, "toml": False, "read": read, "write": write, "area": area, "note": ""}
+def point(value, read, write, area, label="MPD1, MPD2 W", read_hot=None):
+    return {"label": label, "value": value, "toml": False, "read": read, "read_hot": read if read_hot is None else read_hot,
+            "write": write, "area": area, "note": ""}
 
 
 def in_both_orders(first, second):
-    return bitcell.choose([first, second], BOUNDS), bitcell.choose([second, first], BOUNDS)
+    return bitcell.choose([first, second], BOUNDS, 0), bitcell.choose([second, first], BOUNDS, 0)
 
 
 @pytest.fixture
@@ -52,13 +53,26 @@ def test_corners_come_from_the_bitcell_table():
 @pytest.mark.parametrize("read, meets", [(149.99, False), (150.0, True)])
 def test_read_snm_at_the_row(read, meets):
     row = point(0.3, read, 350.0, 9.7)
+    assert (bitcell.choose([row], BOUNDS, 0) is row) == meets
+
+
+@pytest.mark.parametrize("read_hot, meets", [(159.69, False), (159.70, True)])
+def test_read_snm_at_the_fs_crossing_clears_the_row_by_the_guard(read_hot, meets):
+    row = point(0.3, 200.0, 350.0, 9.7, read_hot=read_hot)
+    assert bitcell.GUARD == 9.70
     assert (bitcell.choose([row], BOUNDS) is row) == meets
+
+
+def test_crossing_short_of_the_guard_moves_the_choice_in_either_order():
+    narrow, wide = point(0.375, 198.5, 357.6, 9.946, read_hot=154.6), point(0.45, 211.1, 346.6, 10.198, read_hot=164.9)
+    assert bitcell.choose([narrow, wide], BOUNDS) is wide
+    assert bitcell.choose([wide, narrow], BOUNDS) is wide
 
 
 @pytest.mark.parametrize("write, meets", [(299.99, False), (300.0, True)])
 def test_write_trip_at_the_stretch_line(write, meets):
     row = point(0.3, 200.0, write, 9.7)
-    assert (bitcell.choose([row], BOUNDS) is row) == meets
+    assert (bitcell.choose([row], BOUNDS, 0) is row) == meets
 
 
 def test_least_area_wins_in_either_order():
@@ -79,16 +93,16 @@ def test_equal_area_and_read_snm_go_to_the_narrower_in_either_order():
 def test_undrawable_point_is_never_chosen():
     undrawn, drawn = point(0.3, 250.0, 400.0, UNDRAWN), point(0.45, 160.0, 310.0, 10.198)
     assert in_both_orders(undrawn, drawn) == (drawn, drawn)
-    assert bitcell.choose([undrawn], BOUNDS) is None
+    assert bitcell.choose([undrawn], BOUNDS, 0) is None
 
 
 def test_empty_set_and_no_meeting_point_choose_nothing():
     assert bitcell.choose([], BOUNDS) is None
-    assert bitcell.choose([point(0.3, 149.0, 350.0, 9.7), point(0.45, 200.0, 299.0, 10.198)], BOUNDS) is None
+    assert bitcell.choose([point(0.3, 149.0, 350.0, 9.7), point(0.45, 200.0, 299.0, 10.198)], BOUNDS, 0) is None
 
 
 @pytest.mark.parametrize("name, value", [
-    ("read", "garbled"), ("read", None), ("read", math.nan), ("write", math.inf), ("write", True),
+    ("read", "garbled"), ("read", None), ("read", math.nan), ("read_hot", None), ("write", math.inf), ("write", True),
     ("area", None), ("area", "0"), ("area", math.nan), ("value", None),
 ])
 def test_garbled_figure_fails(name, value):
@@ -99,7 +113,7 @@ def test_garbled_figure_fails(name, value):
             bitcell.choose(rows, BOUNDS)
 
 
-@pytest.mark.parametrize("name", ["read", "write", "area"])
+@pytest.mark.parametrize("name", ["read", "read_hot", "write", "area"])
 def test_missing_figure_fails(name):
     row = point(0.3, 184.0, 369.0, 9.694)
     del row[name]
@@ -141,7 +155,7 @@ def test_missing_and_garbled_curves_fail_naming_the_folder(tmp_path):
 def test_every_sweep_holds_the_toml_point(cell, entry):
     values = devices.points(entry, cell)
     assert devices.base_value(entry, cell) in values
-    assert 5 <= len(values) <= 6
+    assert 5 <= len(values) <= 7
 
 
 def test_schematic_keeps_each_pair_alike(cell):
@@ -166,7 +180,7 @@ def test_refused_size_is_not_drawable(cell):
     refused = common.params({"MPU1": {"w": 0.3}}, cell, bitcell.PAIRS)
     assert bitcell.area(refused) == (UNDRAWN, "floorplan: the Q and QB heads are closer than Gat_b; widen pair_spread")
     row = point(0.3, 217.3, 313.6, UNDRAWN, "MPU1, MPU2 W") | {"note": "refused"}
-    assert bitcell.csv_row(row, None)[6] == UNDRAWN
+    assert bitcell.csv_row(row, None)[7] == UNDRAWN
     assert UNDRAWN in bitcell.point_lines([row], {"MPU1, MPU2 W": None})[1]
 
 

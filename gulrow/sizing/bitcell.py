@@ -17,18 +17,27 @@ from .devices import Sweep, base_value, main, points, table
 
 LIMITS  = common.ROOT / "signoff" / "bitcell.limits.toml"
 PAIRS   = {"MPD1": "MPD2", "MPU1": "MPU2", "MPG1": "MPG2"}
-RUNS    = (("read", "read_margin", "fs"), ("write", "write_trip", "sf"))     # figure, bench, corner
+FS_HOT  = ("fs", 1.08, 125, "typ")  # crossing of Gulrow Architecture, section 7.2
+GUARD   = 9.70                      # mV, one sigma of make bitcell-mc RUNS=1000 SEED=0
+
+# figure     kind     bench          corner
+RUNS = (
+    ("read",     "read",  "read_margin", "fs"),
+    ("read_hot", "read",  "read_margin", FS_HOT),
+    ("write",    "write", "write_trip",  "sf"),
+)
 RAISED  = 10.0                      # um, frame height under which the generator never refuses for height
 UNDRAWN = "not drawable"
 TOML    = "toml"
-HEADER  = ("device", "value_um", "toml", "chosen", "read_snm_fs_mv", "write_trip_sf_mv", "area_um2", "note")
+HEADER  = ("device", "value_um", "toml", "chosen", "read_snm_fs_mv", "read_snm_fs_hot_mv", "write_trip_sf_mv", "area_um2",
+           "note")
 
 # ------------------------------------------------------------------------------
 # Swept devices
 # ------------------------------------------------------------------------------
 
 SWEEPS = (
-    Sweep("pull_down_w", "MPD1, MPD2 W", ("MPD1", "MPD2"), "w", (0.30, 0.375, 0.45, 0.55, 0.65, 0.80)),
+    Sweep("pull_down_w", "MPD1, MPD2 W", ("MPD1", "MPD2"), "w", (0.30, 0.375, 0.40, 0.45, 0.55, 0.65, 0.80)),
     Sweep("pull_up_w",   "MPU1, MPU2 W", ("MPU1", "MPU2"), "w", (0.15, 0.20, 0.25, 0.30, 0.40)),
 )
 
@@ -77,7 +86,7 @@ def margin(kind, folder, vdd):
 def checked(row):
     """The row itself once its figures are numbers and its area a number or UNDRAWN."""
     where = f"{row.get('label', 'point')} {row.get('value', '?')} um"
-    for name in ("value", "read", "write") + (() if row.get("area") == UNDRAWN else ("area",)):
+    for name in ("value", "read", "read_hot", "write") + (() if row.get("area") == UNDRAWN else ("area",)):
         value = row.get(name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise common.SizingError(f"{where}: {name} = {value!r} is not a number")
@@ -88,14 +97,18 @@ def checked(row):
 # Chosen point
 # ------------------------------------------------------------------------------
 
-def choose(rows, bounds):
+def choose(rows, bounds, guard=GUARD):
     """The drawable point that meets the read SNM and write trip rows with the least area.
 
-    Equal areas go to the greater read SNM, then to the narrower device, so
-    that the order of the rows never decides.
+    The read SNM must clear its row by the guard at fs and at the fs
+    crossing, so that a cell one sigma of mismatch down still meets the
+    binding row over the whole operating range. Equal areas go to the greater
+    read SNM, then to the narrower device, so that the order of the rows
+    never decides.
     """
+    least = bounds["read"] + guard
     meeting = [row for row in map(checked, rows)
-               if row["area"] != UNDRAWN and row["read"] >= bounds["read"] and row["write"] >= bounds["write"]]
+               if row["area"] != UNDRAWN and min(row["read"], row["read_hot"]) >= least and row["write"] >= bounds["write"]]
     return min(meeting, key=lambda row: (round(row["area"], 6), -row["read"], row["value"]), default=None)
 
 
@@ -106,7 +119,7 @@ def choose(rows, bounds):
 def simulate_points(folder, workers=None):
     """Every point of both sweeps on the schematic; ({sweep: [row]}, the toml's sizes, run count)."""
     base = bitcell.load()
-    supplies = {name: corner[1] for name, corner in common.corners(LIMITS).items()}
+    supplies = {name: corner[1] for name, corner in common.corners(LIMITS).items()} | {FS_HOT: FS_HOT[1]}
     swept = {entry.name: points(entry, base) for entry in SWEEPS}
     tomls = {entry.name: base_value(entry, base) for entry in SWEEPS}
 
@@ -125,14 +138,15 @@ def simulate_points(folder, workers=None):
     for point, values in sizes.items():
         name = TOML if point == TOML else f"{point[0]}_{point[1]:.3f}"
         cells = common.schematic(base=values, block=bitcell_circuit, pairs=PAIRS)
-        for figure, bench, corner in RUNS:
+        for figure, kind, bench, corner in RUNS:
             jobs.append(((point, figure), common.BENCHES / f"{bench}.sp", cells, corner, None,
-                         folder / "runs" / name / f"{bench}_{corner}", ()))
+                         folder / "runs" / name / f"{bench}_{figure}", ()))
     common.run_all(jobs, workers, LIMITS)
 
+    kinds = {figure: kind for figure, kind, _, _ in RUNS}
     found = {point: {} for point in sizes}
     for (point, figure), _, _, corner, _, run_folder, _ in jobs:
-        found[point][figure] = margin(figure, run_folder, supplies[corner])
+        found[point][figure] = margin(kinds[figure], run_folder, supplies[corner])
     for point, values in sizes.items():
         found[point]["area"], found[point]["note"] = area(values)
 
@@ -153,24 +167,25 @@ def area_text(row):
 
 def csv_row(row, chosen):
     return (row["label"], f"{row['value']:.3f}", "yes" if row["toml"] else "no", "yes" if row is chosen else "no",
-            f"{row['read']:.2f}", f"{row['write']:.2f}", area_text(row), row["note"])
+            f"{row['read']:.2f}", f"{row['read_hot']:.2f}", f"{row['write']:.2f}", area_text(row), row["note"])
 
 
 def point_lines(rows, chosen):
     """The table of every point: device, value, read SNM at fs, write trip at sf, area."""
-    cells = [("Device", "Value um", "Read SNM fs mV", "Write trip sf mV", "Area um2", "")]
+    cells = [("Device", "Value um", "Read SNM fs mV", "Read SNM fs 1.08 V 125 C mV", "Write trip sf mV", "Area um2", "")]
     for row in rows:
         marks = [mark for mark, wanted in (("toml", row["toml"]), ("chosen", row is chosen[row["label"]])) if wanted]
-        cells.append((row["label"], f"{row['value']:.3f}", f"{row['read']:.2f}", f"{row['write']:.2f}", area_text(row),
-                      ", ".join(marks)))
-    return table(cells, right=(1, 2, 3, 4))
+        cells.append((row["label"], f"{row['value']:.3f}", f"{row['read']:.2f}", f"{row['read_hot']:.2f}",
+                      f"{row['write']:.2f}", area_text(row), ", ".join(marks)))
+    return table(cells, right=(1, 2, 3, 4, 5))
 
 
 def chosen_line(entry, row, toml_value):
     if row is None:
-        return f"bitcell.{entry.name}.chosen = none (no drawable point meets both rows)"
+        return f"bitcell.{entry.name}.chosen = none (no drawable point meets the rule)"
     moves = "equals the toml size" if row["value"] == toml_value else f"moves the toml size of {toml_value:g} um"
-    return (f"bitcell.{entry.name}.chosen = {row['value']:g} um (read SNM fs {row['read']:.2f} mV, write trip sf "
+    return (f"bitcell.{entry.name}.chosen = {row['value']:g} um (read SNM fs {row['read']:.2f} mV, at the fs crossing "
+            f"{row['read_hot']:.2f} mV, write trip sf "
             f"{row['write']:.2f} mV, area {row['area']:.3f} um2), {moves}")
 
 
@@ -185,6 +200,8 @@ def plot(entry, rows, chosen, bounds, folder):
     area_axis = margin_axis.twinx()
     values = [row["value"] for row in rows]
     margin_axis.plot(values, [row["read"] for row in rows], marker="o", color="tab:blue", label="Read SNM at fs")
+    margin_axis.plot(values, [row["read_hot"] for row in rows], marker="o", color="tab:cyan",
+                     label="Read SNM at fs 1.08 V 125 C")
     margin_axis.plot(values, [row["write"] for row in rows], marker="s", color="tab:red", label="Write trip at sf")
     margin_axis.axhline(bounds["read"], color="tab:blue", linestyle="-", linewidth=0.8)
     margin_axis.axhline(bounds["write"], color="tab:red", linestyle="--", linewidth=0.8)
@@ -192,7 +209,7 @@ def plot(entry, rows, chosen, bounds, folder):
                                 (bounds["write"], f"write trip stretch {bounds['write']:g} mV", "tab:red")):
         margin_axis.annotate(text, (0.0, limit), xycoords=("axes fraction", "data"), textcoords="offset points",
                              xytext=(3, 2), fontsize=7, color=colour)
-    shown = [bounds["read"], bounds["write"]] + [row[figure] for row in rows for figure in ("read", "write")]
+    shown = [bounds["read"], bounds["write"]] + [row[figure] for row in rows for figure in ("read", "read_hot", "write")]
     span = max(shown) - min(shown)
     margin_axis.set_ylim(min(shown) - 0.25 * span, max(shown) + 0.1 * span)
     margin_axis.set_ylabel("Margin (mV)")
@@ -214,7 +231,7 @@ def plot(entry, rows, chosen, bounds, folder):
     margin_axis.annotate(f"toml {toml['value']:g} um", (toml["value"], 1.0), xycoords=("data", "axes fraction"),
                          textcoords="offset points", xytext=(3, -10), fontsize=7)
     if chosen is not None:
-        for figure, marker in (("read", "o"), ("write", "s")):
+        for figure, marker in (("read", "o"), ("read_hot", "o"), ("write", "s")):
             margin_axis.plot([chosen["value"]], [chosen[figure]], marker=marker, markersize=12, markerfacecolor="none",
                              color="black")
         margin_axis.annotate(f"chosen {chosen['value']:g} um", (chosen["value"], chosen["read"]),
@@ -224,7 +241,7 @@ def plot(entry, rows, chosen, bounds, folder):
     areas = area_axis.get_legend_handles_labels()
     margin_axis.legend(lines[0] + areas[0], lines[1] + areas[1], fontsize=7, ncol=3, loc="upper center",
                        bbox_to_anchor=(0.5, -0.16))
-    margin_axis.set_title(f"{entry.label}: read SNM at fs, write trip at sf and area, schematic", fontsize=9)
+    margin_axis.set_title(f"{entry.label}: read SNM, write trip and area, schematic", fontsize=9)
     fig.tight_layout()
     path = folder / f"{entry.name}.png"
     fig.savefig(path, bbox_inches="tight")
@@ -259,9 +276,10 @@ def run(out=common.OUT, workers=None):
     lines = [
         f"bitcell.points = {len(every) - len(SWEEPS) + 1} "
         f"({', '.join(f'{entry.label} {len(results[entry.name])}' for entry in SWEEPS)}, the toml's point shared)",
-        f"bitcell.runs = {count} (read_margin at fs, write_trip at sf, schematic, {workers or os.cpu_count()} workers)",
-        f"bitcell.rule = least area among the drawable points with read SNM at fs of at least {bounds['read']:g} mV "
-        f"and write trip at sf of at least {bounds['write']:g} mV, then the greatest read SNM at fs",
+        f"bitcell.runs = {count} (read_margin at fs and at fs 1.08 V 125 C, write_trip at sf, schematic, {workers or os.cpu_count()} workers)",
+        f"bitcell.rule = least area among the drawable points with read SNM at fs and at fs 1.08 V 125 C of at least "
+        f"{bounds['read']:g} + {GUARD:g} mV (one sigma of the 1000-run read margin) and write trip at sf of at least "
+        f"{bounds['write']:g} mV, then the greatest read SNM at fs",
         f"bitcell.area_row = at most {bounds['area']:g} um2 (stretch), met by "
         f"{sum(row['area'] != UNDRAWN and row['area'] <= bounds['area'] for row in every)} points",
     ]

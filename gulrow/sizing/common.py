@@ -62,9 +62,13 @@ def schematic(changes=None, base=None, block=circuit, pairs=PAIRS):
 # ------------------------------------------------------------------------------
 
 def simulate(job, limits=LIMITS):
-    """One ngspice run: (key, bench, cells, corner, params, folder, may_fail) to (key, figures)."""
+    """One ngspice run: (key, bench, cells, corner, params, folder, may_fail) to (key, figures).
+
+    The corner is a name of the table or a (process, vdd, temp, passives)
+    crossing.
+    """
     key, bench, cells, corner, overrides, folder, may_fail = job
-    process, vdd, temp, passives = corners(limits)[corner]
+    process, vdd, temp, passives = corner if isinstance(corner, tuple) else corners(limits)[corner]
     values = {"vdd": vdd} | (overrides or {})
     text = spice.deck(bench, cells, process, values, temp, passives=passives)
     return key, spice.run(text, folder, may_fail=may_fail)

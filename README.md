@@ -29,17 +29,23 @@ there yet.
 `make netlist` copies the rebuilt netlists into `netlist/`, where they are
 committed. `make clean` removes `build/`.
 
-Two longer runs are kept outside CI. `make sizing` runs the sizing flow of
-the sense amplifier on the schematic and writes CSV files, plots and a report
+Longer runs are kept outside CI. `make sizing` runs the sizing flow of
+the sense amplifier and the bitcell on the schematic and writes CSV files, plots and a report
 under `build/sizing/` (doc/sizing.rst). `make mc RUNS=N SEED=S` runs N offset
 samples of the extracted cell, one ngspice process a core, and prints mean,
 sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
-pair; `SCHEMATIC=1` runs the schematic instead. `make crossings` runs the sense bench on the
-extracted cell at the corner crossings of the operating range
-(doc/sense_amp_crossings.rst). `make compare` runs the latch and the
+pair; `SCHEMATIC=1` runs the schematic instead. `make bitcell-mc RUNS=N
+SEED=S` runs N read-margin samples of the extracted bitcell at tt and prints
+the lowest margin, the mean and the sigma (doc/bitcell.rst, section 5).
+`make crossings` runs the sense bench and the bitcell benches on the
+extracted cells at the corner crossings of the operating range
+(doc/sense_amp_crossings.rst, doc/bitcell.rst, section 6); `PARTS=sense` or
+`PARTS=bitcell` runs one of them. `make compare` runs the latch and the
 current-mirror differential amplifier on the same bitline model at all five
 corners and prints one table of delay, energy, static current and offset
-(doc/sense_amp.rst, section 7). `make sizes` builds the sense amplifier at
+(doc/sense_amp.rst, section 7). `make compare-bitcell` runs the bitcell
+benches on the bitcell and on the same circuit at the kit cell's sizes
+(doc/bitcell.rst, section 4.1). `make sizes` builds the sense amplifier at
 both ends and the middle of every accepted device range, each under
 `build/sizes/`, and passes only if DRC and LVS pass on all of them (Sense
 Amplifier Floorplan, section 7).
