@@ -5,7 +5,7 @@
 import argparse
 import pathlib
 
-from .blocks import bitcell, diff_sense_amp, sense_amp
+from .blocks import bitcell, column_mux, diff_sense_amp, precharge, sense_amp, write_driver
 from .tech import gds
 
 
@@ -23,6 +23,9 @@ def main(argv=None):
     cell = bitcell.load()
     written += [bitcell.write_netlist(cell, out / "netlist" / "bitcell.spice"),
                 gds.write(bitcell.build_design(cell), out / "gds" / "bitcell.gds")]
+    for block in (precharge, column_mux, write_driver):
+        values = block.load()
+        written.append(block.write_netlist(values, out / "netlist" / f"{values['cell']['name']}.spice"))
     for path in written:
         print(path)
 

@@ -1,0 +1,20 @@
+# ==============================================================================
+# write_driver.py  Write driver layout and netlist generator
+# ==============================================================================
+
+import pathlib
+
+from .. import netlist, params as parameter_file
+from . import write_driver_circuit as circuit
+
+PARAMETERS = pathlib.Path(__file__).resolve().parent / "write_driver.toml"
+COMMAND = "make netlist"
+
+
+def load(path=PARAMETERS):
+    return parameter_file.load(path, circuit.SIZED)
+
+
+def write_netlist(params, path):
+    text = netlist.subckt(params["cell"]["name"], circuit.PORTS, circuit.devices(params), COMMAND)
+    return netlist.write(path, text)
