@@ -26,6 +26,8 @@ def main(argv=None):
     for block in (precharge, column_mux, write_driver):
         values = block.load()
         written.append(block.write_netlist(values, out / "netlist" / f"{values['cell']['name']}.spice"))
+        if hasattr(block, "build_design"):
+            written.append(gds.write(block.build_design(values), out / "gds" / f"{values['cell']['name']}.gds"))
     for path in written:
         print(path)
 
