@@ -57,6 +57,7 @@ check-structure: $(SETUP)
 signoff:
 	signoff run signoff/sense_amp.toml
 	signoff run signoff/bitcell.toml
+	signoff run signoff/array8x8.toml
 
 JOBS ?= 2
 sizes: all

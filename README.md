@@ -59,13 +59,15 @@ cells and runs it before the tests.
 
 The project needs the `signoff` tool, which is installed on the machine at
 `/usr/local/bin/signoff`, together with ngspice, Magic, KLayout and Netgen.
-`make signoff` runs `signoff run signoff/sense_amp.toml` and
-`signoff run signoff/bitcell.toml` on what `make` has built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
+`make signoff` runs `signoff run signoff/sense_amp.toml`,
+`signoff run signoff/bitcell.toml` and `signoff run signoff/array8x8.toml`
+on what `make` has built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
 `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which holds the items that are still open, one row each
 with its reason.
 
 `.ci/run` is the CI job. It installs what it uses, runs `make test` and
-`make`, then runs `signoff run signoff/sense_amp.toml` and
-`signoff run signoff/bitcell.toml` on the result, fails when either fails,
+`make`, then runs `signoff run signoff/sense_amp.toml`,
+`signoff run signoff/bitcell.toml` and `signoff run signoff/array8x8.toml`
+on the result, fails when any of them fails,
 and prints `signoff/pending`.
