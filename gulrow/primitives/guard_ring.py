@@ -92,15 +92,30 @@ def rows(width, height, well_y):
     sketch.box("Metal1", 0, ABUT + r.Cnt_c - r.M1_c1, width, p_top - r.Cnt_c + r.M1_c1, "VSS")
 
     # n-well tie
-    top = height - WELL_EDGE
-    sketch.box("Activ", WELL_EDGE, n_bottom, width - WELL_EDGE, top, "VDD")
-    contacts(sketch, WELL_EDGE, n_bottom, width - WELL_EDGE, top)
-    sketch.box("Metal1", 0, n_bottom + r.Cnt_c - r.M1_c1, width, top - r.Cnt_c + r.M1_c1, "VDD")
-    sketch.box("NWell", 0, well_y, width, height)
+    well_tie(sketch, width, height, well_y)
 
     # supply labels on the rails
     rail = p_top - tie / 2
     sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VSS")
-    rail = top - tie / 2
+    rail = height - WELL_EDGE - tie / 2
     sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VDD")
     return {"sketch": sketch, **edges}
+
+
+def well_tie(sketch, width, height, well_y):
+    """N+ tie along the top edge with a full-width VDD rail, in an n-well from well_y up."""
+    top = height - WELL_EDGE
+    bottom = row_edges(height)["vdd"]
+    sketch.box("Activ", WELL_EDGE, bottom, width - WELL_EDGE, top, "VDD")
+    contacts(sketch, WELL_EDGE, bottom, width - WELL_EDGE, top)
+    sketch.box("Metal1", 0, bottom + r.Cnt_c - r.M1_c1, width, top - r.Cnt_c + r.M1_c1, "VDD")
+    sketch.box("NWell", 0, well_y, width, height)
+
+
+def well_row(width, height):
+    """N-well tie row along the top edge of a cell that is n-well throughout and has no substrate tie."""
+    sketch = Sketch("well_row")
+    well_tie(sketch, width, height, 0.0)
+    rail = height - WELL_EDGE - CONTACTED / 2
+    sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VDD")
+    return {"sketch": sketch, "vdd": row_edges(height)["vdd"]}
