@@ -6,7 +6,7 @@ import numpy as np
 
 from ..tech import grids, rules as r
 from ..tech.sketch import nm
-from ..tech.mos import Accepted, Gate, check_accepted, via
+from ..tech.mos import HEAD, Accepted, Gate, check_accepted, via
 from ..tech.route import stack, wire
 
 # An output NMOS over 1.50 um would be taller than the latch pair. The pSD of
@@ -137,3 +137,79 @@ def route_rails(sketch, nmos, pmos, ties):
     vdd = ties["vdd"] + r.Cnt_c + r.Cnt_a / 2
     for diffusion in (d for d in pmos["diffusions"] if d["net"] == "VDD"):
         wire(sketch, "Metal1", diffusion["x"], diffusion["strap"][1] - r.M1_a / 2, diffusion["x"], vdd, "VDD")
+
+
+# ------------------------------------------------------------------------------
+# Write driver
+# ------------------------------------------------------------------------------
+
+# The rows of the write driver grow with its tallest device, so its least
+# frame rises from 3.175 um at the low ends of these ranges to 4.725 um at the
+# high ends.
+NAND_N = Accepted(w=(0.50, 1.50), l=(0.13, 0.13), nf=1)
+NAND_P = Accepted(w=(0.30, 1.00), l=(0.13, 0.13), nf=1)
+DRIVER_RANGES = {
+    "MPI":  Accepted(w=(0.45, 0.90), l=(0.13, 0.13), nf=1),
+    "MNI":  Accepted(w=(0.30, 0.60), l=(0.13, 0.13), nf=1),
+    "MNA1": NAND_N, "MNA2": NAND_N, "MNB1": NAND_N, "MNB2": NAND_N,
+    "MPA1": NAND_P, "MPA2": NAND_P, "MPB1": NAND_P, "MPB2": NAND_P,
+}
+
+
+def check_driver(devices):
+    check_accepted("column_strip", devices, DRIVER_RANGES)
+
+
+def chain(table, devices, names, first, heads=None):
+    """Diffusion nets and gates of devices from a device table, in order, each sharing a diffusion with the next.
+
+    first is the net of the outer diffusion of the first device, and heads
+    maps a device name to its gate head (direction, reach, shift).
+    """
+    rows = {row[0]: row for row in table}
+    heads = heads or {}
+    nets, gates, net = [first], [], first
+    for name in names:
+        _, _, drain, gate, source, sized, *_ = rows[name]
+        if net not in (drain, source):
+            raise ValueError(f"column_strip: {name} has no terminal on {net}, so it cannot share that diffusion")
+        size = devices[sized]
+        if size["nf"] != 1:
+            raise ValueError(f"column_strip: {name} must have nf = 1")
+        head, reach, shift = heads.get(name, ("none", 0.0, 0.0))
+        gates.append(Gate(name, gate, size["w"], size["l"], head, reach, shift, "column_strip"))
+        net = source if net == drain else drain
+        nets.append(net)
+    return nets, gates
+
+
+def join_gates(sketch, lower, upper):
+    """Gate poly straight across the gap from each NMOS gate to the PMOS gate in line with it."""
+    if len(lower["gates"]) != len(upper["gates"]):
+        raise ValueError("column_strip: the NMOS and PMOS strips have different numbers of gates")
+    for n, p in zip(lower["gates"], upper["gates"]):
+        if n["gate"].net != p["gate"].net or abs(n["left"] - p["left"]) > 1e-9 or abs(n["right"] - p["right"]) > 1e-9:
+            raise ValueError(f"column_strip: the {n['gate'].name} and {p['gate'].name} gates are not in line")
+        sketch.box("GatPoly", n["left"], n["top"], n["right"], p["bottom"], n["gate"].net)
+
+
+def bridge(sketch, left, right, y, net):
+    """A poly bar at height y joining two gate lines, with one contact head between them."""
+    sketch.box("GatPoly", left["left"], y, right["right"], y + HEAD, net)
+    x = (left["right"] + right["left"]) / 2
+    centre = y + HEAD / 2
+    sketch.box("Cont", x - r.Cnt_a / 2, centre - r.Cnt_a / 2, x + r.Cnt_a / 2, centre + r.Cnt_a / 2)
+    sketch.box("Metal1", x - HEAD / 2, y, x + HEAD / 2, y + HEAD, net)
+    return x, centre
+
+
+def clear_of_tracks(sketch, layer, tracks, width):
+    """Refuse a shape on layer within Mn_b of a track of the given width that a neighbouring cell runs at x."""
+    for rect in sketch.rects:
+        if rect.layer[0] != layer:
+            continue
+        (x0, _), (x1, _) = rect.xy / 1000
+        for x in tracks:
+            if x0 - r.Mn_b < x + width / 2 - 1e-9 and x1 + r.Mn_b > x - width / 2 + 1e-9:
+                raise ValueError(f"column_strip: {rect.netname} on {layer} from x = {x0:.3f} to {x1:.3f} um "
+                                 f"comes closer than Mn_b to the track at x = {x:g} um")
