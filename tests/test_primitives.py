@@ -93,3 +93,19 @@ def test_refuses_finger_count_outside_its_range(fresh):
     fresh["devices"]["MNT"]["nf"] = 4
     with pytest.raises(SizeError, match="MNT nf = 4 is outside the accepted range, which is exactly 2"):
         tail_switch.check(fresh["devices"])
+
+
+def test_tie_rows_flip():
+    rows = guard_ring.draw(6.72, 4.305, 2.46, sides=False, flip=True)
+    assert (rows["vdd"], rows["vss"]) == pytest.approx((0.54, 3.9))
+    boxes = {rect.layer[0]: rect.xy for rect in rows["sketch"].rects if rect.layer[0] in ("NWell", "pSD")}
+    assert boxes["NWell"].tolist() == [[0, 0], [6720, 2460]]
+    assert boxes["pSD"].tolist() == [[0, 3870], [6720, 4305]]
+    with pytest.raises(ValueError, match="only the tie rows"):
+        guard_ring.draw(6.72, 4.305, 2.46, flip=True)
+
+
+def test_pass_row_refuses_other_primitives_devices(fresh):
+    table = [("MNQ", "nmos", "Q", "BLB", "VSS", "MNQ", "latch")]
+    with pytest.raises(ValueError, match="MNQ is placed by latch"):
+        column_strip.pass_row(fresh["devices"], table, ["MNQ"], "up")

@@ -2,12 +2,14 @@
 # column_strip.py  Pitch-matched column strip and its single devices
 # ==============================================================================
 
+import math
+
 import numpy as np
 
 from ..tech import grids, rules as r
 from ..tech.sketch import nm
-from ..tech.mos import HEAD, Accepted, Gate, check_accepted, via
-from ..tech.route import stack, wire
+from ..tech.mos import CONTACTED, HEAD, Accepted, Gate, Strip, check_accepted, contact_rows, via
+from ..tech.route import LONG, PAD, control_line, stack, wire
 
 # An output NMOS over 1.50 um would be taller than the latch pair. The pSD of
 # an output PMOS under 0.765 um ends closer than pSD.b to the trio's pSD, and
@@ -213,3 +215,199 @@ def clear_of_tracks(sketch, layer, tracks, width):
             if x0 - r.Mn_b < x + width / 2 - 1e-9 and x1 + r.Mn_b > x - width / 2 + 1e-9:
                 raise ValueError(f"column_strip: {rect.netname} on {layer} from x = {x0:.3f} to {x1:.3f} um "
                                  f"comes closer than Mn_b to the track at x = {x:g} um")
+
+
+# ------------------------------------------------------------------------------
+# Pass devices
+# ------------------------------------------------------------------------------
+
+# Under 0.3 um a pass device is narrower than its contacted diffusion, so its
+# strip grows longer and the read and write strips no longer line up. The
+# upper ends are the widest sizes checked, and wider devices only make the
+# rows taller.
+READ = Accepted(w=(0.3, 1.5), l=(0.13, 0.13), nf=1)
+WRITE = Accepted(w=(0.3, 1.2), l=(0.13, 0.13), nf=1)
+PASS_RANGES = {"MPR0": READ, "MPRB0": READ, "MPR1": READ, "MPRB1": READ,
+               "MNW0": WRITE, "MNWB0": WRITE, "MNW1": WRITE, "MNWB1": WRITE}
+
+
+def check_pass(devices):
+    check_accepted("column_strip", devices, PASS_RANGES)
+
+
+def head_reach(width, head):
+    """Least head distance from the Activ edge that keeps the head pad clear of the straps beside its gate."""
+    height = max(width, CONTACTED)
+    rows = contact_rows(height)
+    if head == "down":
+        strap = rows[0] - r.Cnt_a / 2 - r.M1_c1
+    else:
+        strap = height - (rows[-1] + r.Cnt_a / 2 + r.M1_c1)
+    return max(r.Cnt_e - r.Cnt_d, round((r.M1_b - strap) / r.GRID + 0.5 - 1e-6) * r.GRID)
+
+
+def pass_row(devices, table, names, head):
+    """Single pass devices of one row in the order given, each sharing a diffusion with the one before where a net allows.
+
+    Returns one strip for every run of devices that share diffusions, all
+    gate heads on the same side at the least reach.
+    """
+    rows = {row[0]: row for row in table}
+    kinds = {rows[name][1] for name in names}
+    if len(kinds) != 1:
+        raise ValueError("column_strip: a pass row holds devices of one kind")
+    sizes = {(devices[rows[name][5]]["w"], devices[rows[name][5]]["l"]) for name in names}
+    if len(sizes) != 1:
+        raise ValueError(f"column_strip: the devices of a pass row must be drawn alike ({', '.join(names)})")
+    kind = kinds.pop()
+    width, _ = sizes.pop()
+    reach = head_reach(width, head)
+
+    runs = []
+    for index, name in enumerate(names):
+        _, _, drain, net, source, sized, primitive = rows[name]
+        if primitive != "column_strip":
+            raise ValueError(f"column_strip: {name} is placed by {primitive}")
+        if devices[sized]["nf"] != 1:
+            raise ValueError(f"column_strip: {name} must have nf = 1")
+        gate = Gate(name, net, devices[sized]["w"], devices[sized]["l"], head, reach, 0.0, "column_strip")
+        if runs and runs[-1][0][-1] in (drain, source):
+            nets, gates = runs[-1]
+            nets.append(source if nets[-1] == drain else drain)
+            gates.append(gate)
+            continue
+
+        # a new run, turned so that the net shared with the next device ends it
+        after = rows[names[index + 1]] if index + 1 < len(names) else None
+        shared = after and drain in (after[2], after[4])
+        runs.append(([source, drain] if shared else [drain, source], [gate]))
+    return [Strip(kind, nets, gates, square=False) for nets, gates in runs]
+
+
+# ------------------------------------------------------------------------------
+# Column mux routing
+# ------------------------------------------------------------------------------
+
+LINE = r.Mn_a + r.Mn_b                        # pitch of lines on Metal2 to Metal4, 0.41 um
+CAP = r.V1_a / 2 + r.Mn_c1                    # via pad half length along its wire, 0.145 um
+SIDE = {"Metal1": r.V1_a / 2 + r.V1_c, "Metal2": r.Mn_a / 2, "Metal3": r.Mn_a / 2, "Metal4": r.Mn_a / 2}
+LANDING = round(r.Mn_d / r.Mn_a / r.GRID + 0.5) * r.GRID   # length of a lone landing one wire wide, 0.72 um
+PATCH = 2 * math.ceil(r.M1_d / PAD / 2 / r.GRID - 1e-6) * r.GRID   # Metal1 pad length for the area rule, 0.32 um
+FOOT = 2 * math.ceil(r.M1_d / (2 * SIDE["Metal1"]) / 2 / r.GRID - 1e-6) * r.GRID   # the same one via wide, 0.43 um
+UPPER = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4")}
+
+
+def cut(sketch, lower, x, y, net, lower_along="y", upper_along="y"):
+    """One via from lower to the metal above, each pad one wire wide with its end caps along its wire's axis."""
+    name, upper = UPPER[lower]
+    half = r.V1_a / 2
+    sketch.box(name, x - half, y - half, x + half, y + half)
+    for layer, along in ((lower, lower_along), (upper, upper_along)):
+        dx, dy = (CAP, SIDE[layer]) if along == "x" else (SIDE[layer], CAP)
+        sketch.box(layer, x - dx, y - dy, x + dx, y + dy, net)
+
+
+def route_selects(sketch, rows, first, second, levels, width):
+    """Gate heads of one row to two lines across the cell on Metal3, the first at the heads, the second one pitch away."""
+    toward = 1 if levels[second] > levels[first] else -1
+    for geometry in rows:
+        for placed in geometry["gates"]:
+            net, x = placed["gate"].net, placed["head_x"]
+            y = sum(placed["head"]) / 2
+            if abs(y - levels[first]) > 1e-9:
+                raise ValueError(f"column_strip: the {placed['gate'].name} head is off the {first} line")
+            cut(sketch, "Metal1", x, y, net)
+
+            # Every Metal2 landing runs towards the second line, at least
+            # long enough for the area rule, because the other side is kept
+            # for the sense-node and write-line stacks.
+            edge = y - toward * CAP
+            sketch.box("Metal2", x - SIDE["Metal2"], edge, x + SIDE["Metal2"], edge + toward * LANDING, net)
+            cut(sketch, "Metal2", x, levels[net], net, "y", "x")
+    for net in (first, second):
+        control_line(sketch, [], levels[net], net, width)
+
+
+def route_sense(sketch, read, tracks, level):
+    """SBL and SBLB from the bottom edge on Metal2, jogged on Metal3 to the shared read diffusions."""
+    for geometry, net in zip(read, ("SBL", "SBLB")):
+        x, column = tracks[net], geometry["diffusions"][1]["x"]
+        wire(sketch, "Metal2", x, r.Mn_a / 2, x, level, net)
+        cut(sketch, "Metal2", x, level, net, "y", "x")
+        wire(sketch, "Metal3", x, level, column, level, net)
+        sketch.box("Metal1", column - PAD / 2, level - PATCH / 2, column + PAD / 2, level + PATCH / 2, net)
+        cut(sketch, "Metal1", column, level, net)
+        sketch.box("Metal2", column - PAD / 2, level - LONG / 2, column + PAD / 2, level + LONG / 2, net)
+        cut(sketch, "Metal2", column, level, net, "y", "x")
+        sketch.pin("Metal2", x - r.Mn_a / 2, 0.0, x + r.Mn_a / 2, 0.4, net)
+
+
+def route_pass_bitlines(sketch, read, write, tracks, jogs, riser, height):
+    """Each bitline's read and write diffusions joined, jogged to its track, and on Metal2 to the top edge.
+
+    jogs maps a bitline to the layer and height of its jog. A bitline that
+    jogs on Metal1 joins its diffusions on Metal1. One that jogs on Metal3
+    joins them with a Metal2 riser between the heights in riser, each end
+    reached from its strap on Metal1, so that a Metal1 jog of another
+    bitline can pass under it.
+    """
+    for p_strip, n_strip in zip(read, write):
+        for index in (0, -1):
+            p_end, n_end = p_strip["diffusions"][index], n_strip["diffusions"][index]
+            net, column = p_end["net"], p_end["x"]
+            if n_end["net"] != net or abs(n_end["x"] - column) > 1e-9:
+                raise ValueError(f"column_strip: the {net} diffusions are not in line")
+            layer, y = jogs[net]
+            x = tracks[net]
+            if layer == "Metal1":
+                if not p_end["strap"][0] - 1e-9 <= y <= n_end["strap"][1] + 1e-9:
+                    raise ValueError(f"column_strip: the {net} jog at {y:.3f} um misses its Metal1")
+                wire(sketch, "Metal1", column, sum(p_end["strap"]) / 2, column, sum(n_end["strap"]) / 2, net)
+                wire(sketch, "Metal1", column, y, x, y, net)
+                cut(sketch, "Metal1", x, y, net)
+            else:
+                bottom, top = riser
+                if not bottom <= y <= top:
+                    raise ValueError(f"column_strip: the {net} jog at {y:.3f} um is off its riser")
+                for centre, level in ((sum(p_end["strap"]) / 2, bottom), (sum(n_end["strap"]) / 2, top)):
+                    if abs(centre - level) > 1e-9:
+                        wire(sketch, "Metal1", column, centre, column, level, net)
+                side = SIDE["Metal1"]
+                sketch.box("Metal1", column - side, bottom - FOOT / 2, column + side, bottom + FOOT / 2, net)
+                sketch.box("Metal1", column - PAD / 2, top - PATCH / 2, column + PAD / 2, top + PATCH / 2, net)
+                for level in (bottom, top):
+                    cut(sketch, "Metal1", column, level, net)
+                wire(sketch, "Metal2", column, bottom, column, top, net)
+                cut(sketch, "Metal2", column, y, net, "y", "x")
+                wire(sketch, "Metal3", column, y, x, y, net)
+                cut(sketch, "Metal2", x, y, net, "y", "x")
+            sketch.box("Metal2", x - r.Mn_a / 2, y - CAP, x + r.Mn_a / 2, height, net)
+            sketch.pin("Metal2", x - r.Mn_a / 2, height - 0.4, x + r.Mn_a / 2, height, net)
+
+
+def route_write_lines(sketch, write, levels, width):
+    """WD and WDB from the shared write diffusions to two lines across the cell on Metal4, one pitch apart.
+
+    The higher line is stacked straight up from its diffusion, with its
+    landings reaching down, and the lower one drops one pitch on Metal2.
+    """
+    nets = [geometry["diffusions"][1]["net"] for geometry in write]
+    top = max(levels[net] for net in nets)
+    for geometry, net in zip(write, nets):
+        diffusion = geometry["diffusions"][1]
+        column, centre = diffusion["x"], sum(diffusion["strap"]) / 2
+        if abs(centre - top) > 1e-9:
+            wire(sketch, "Metal1", column, top, column, centre, net)
+        sketch.box("Metal1", column - PAD / 2, top - PATCH / 2, column + PAD / 2, top + PATCH / 2, net)
+        cut(sketch, "Metal1", column, top, net)
+        y = levels[net]
+        if y < top - 1e-9:
+            sketch.box("Metal2", column - SIDE["Metal2"], top + CAP - LANDING, column + SIDE["Metal2"], top + CAP, net)
+            cut(sketch, "Metal2", column, y, net)
+            sketch.box("Metal3", column - LONG / 2, y - PAD / 2, column + LONG / 2, y + PAD / 2, net)
+        else:
+            for layer in ("Metal2", "Metal3"):
+                sketch.box(layer, column - PAD / 2, y + CAP - LONG, column + PAD / 2, y + CAP, net)
+            cut(sketch, "Metal2", column, y, net)
+        cut(sketch, "Metal3", column, y, net, "y", "x")
+        control_line(sketch, [], y, net, width, layer="Metal4")

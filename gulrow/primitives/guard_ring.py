@@ -25,12 +25,18 @@ def contacts(sketch, x0, y0, x1, y1):
     return count
 
 
-def draw(width, height, well_y, sides=True):
+def draw(width, height, well_y, sides=True, flip=False):
     """One ring: P+ in PWell to VSS below well_y, N+ in NWell to VDD above, broken at the well edge.
 
     Without sides, only the bottom and top tie rows are drawn, as rails that
-    abut with the neighbours of a mirrored column and of a row.
+    abut with the neighbours of a mirrored column and of a row. With flip,
+    the tie rows are turned upside down: the n-well tie along the bottom
+    edge and the substrate tie along the top edge.
     """
+    if flip and sides:
+        raise ValueError("guard_ring: only the tie rows can be flipped")
+    if flip:
+        return flipped_rows(width, height, well_y)
     if not sides:
         return rows(width, height, well_y)
     sketch = Sketch("guard_ring")
@@ -119,3 +125,17 @@ def well_row(width, height):
     rail = height - WELL_EDGE - CONTACTED / 2
     sketch.pin("Metal1", width / 2 - 0.2, rail - r.Cnt_a / 2, width / 2 + 0.2, rail + r.Cnt_a / 2, "VDD")
     return {"sketch": sketch, "vdd": row_edges(height)["vdd"]}
+
+
+def flipped_edges(height):
+    """Inner edges of the flipped tie rows: the n-well tie Activ and its rail, the substrate tie Activ, its pSD and its rail."""
+    edges = row_edges(height)
+    step = r.Cnt_c - r.M1_c1
+    return {"vdd": height - edges["vdd"], "vdd_rail": height - edges["vdd"] - step,
+            "vss": height - edges["vss"], "psd_bottom": height - edges["psd_top"], "vss_rail": height - edges["vss"] + step}
+
+
+def flipped_rows(width, height, well_y):
+    """N-well tie along the bottom edge and substrate tie along the top edge, NWell below well_y."""
+    drawn = rows(width, height, height - well_y)
+    return {"sketch": drawn["sketch"].flipped(height / 2), **flipped_edges(height)}

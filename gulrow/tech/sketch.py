@@ -70,6 +70,23 @@ class Sketch:
             flipped.texts.append(Text(xy=np.array([[2 * axis - x, y], [2 * axis - x, y]]), layer=list(text.layer), text=rename.get(text.text, text.text)))
         return flipped
 
+    def flipped(self, axis_y):
+        """A copy turned upside down about the horizontal line y = axis_y (um)."""
+        turned = Sketch(self.name)
+        twice = nm(2 * axis_y)
+        for rect in self.rects:
+            (x0, y0), (x1, y1) = rect.xy
+            xy = np.array([[x0, twice - y1], [x1, twice - y0]])
+            turned.rects.append(Rect(xy=xy, layer=list(rect.layer), netname=rect.netname))
+        for pin in self.pins:
+            (x0, y0), (x1, y1) = pin.xy
+            turned.pins.append(Pin(xy=np.array([[x0, twice - y1], [x1, twice - y0]]), layer=list(pin.layer),
+                                   netname=pin.netname, name=pin.name))
+        for text in self.texts:
+            x, y = text.xy[0]
+            turned.texts.append(Text(xy=np.array([[x, twice - y], [x, twice - y]]), layer=list(text.layer), text=text.text))
+        return turned
+
     def instance(self, libname="gulrow"):
         """The shapes as one laygo2 virtual instance at the origin."""
         elements = {f"r{n}": rect for n, rect in enumerate(self.rects)}
