@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare compare-bitcell clean
+.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare compare-bitcell column clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -82,6 +82,9 @@ compare: all
 
 compare-bitcell: all
 	$(PYTHON) -m gulrow.peer_bitcell --jobs $(JOBS)
+
+column: all
+	$(PYTHON) -m gulrow.column --jobs $(JOBS) $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build
