@@ -40,6 +40,8 @@ COUNTS = {
     "read_value":     len(EXPECTED),
     "read_match":     len(EXPECTED),
     "split_mv":       len(EXPECTED),
+    "develop_ps":     len(EXPECTED),
+    "resolve_ps":     len(EXPECTED),
     "precharge_ps":   len(EXPECTED),
     "sel_guard_ps":   len(EXPECTED),
     "write_level_v":  WRITES,
@@ -136,6 +138,7 @@ def summary(figures, where):
     return {
         "errors":    errors_of(figures, where),
         "split_mv":  least_split(figures["split_mv"]),
+        "resolve":   highest(figures["resolve_ps"]),
         "precharge": worst_precharge(figures["precharge_ps"]),
         "write_v":   highest(figures["write_level_v"]),
         "mux_ua":    figures["mux_fight_ua"][0],
@@ -146,12 +149,13 @@ def summary(figures, where):
     }
 
 
-def verdict(result, precharge_phase):
-    """{row: met} of one corner against the rows and the precharge phase (s)."""
+def verdict(result, precharge_phase, sense_phase):
+    """{row: met} of one corner against the rows and the precharge and sense phases (s)."""
     met = {}
     for row, (limit, kind) in ROWS.items():
         met[row] = result[row] <= limit if kind == "max" else result[row] >= limit
     met["precharge"] = result["precharge"] < FAILED and result["precharge"] <= precharge_phase * 1e12
+    met["resolve"] = result["resolve"] < FAILED and result["resolve"] <= sense_phase * 1e12
     met["sel_guard"] = result["sel_guard"] > 0
     met["we_guard"] = result["we_guard"] > 0
     return met
@@ -208,6 +212,7 @@ COLUMNS = (
     ("errors",     "errors",                "{:.0f}"),
     ("split_mv",   "least |split| mV",      "{:.1f}"),
     ("precharge",  "worst precharge ps",    "{:.1f}"),
+    ("resolve",    "worst resolve ps",      "{:.1f}"),
     ("write_v",    "highest write level V", "{:.4f}"),
     ("mux_ua",     "read-mux current uA",   "{:.3f}"),
     ("mux_fc",     "read-mux charge fC",    "{:.3f}"),
@@ -216,17 +221,17 @@ COLUMNS = (
 )
 
 
-def table(results, times, precharge_phase):
+def table(results, times, precharge_phase, sense_phase):
     """(lines, missed) of the corners in order; a missed limit is marked with a star."""
     rows = [["corner"] + [heading for _, heading, _ in COLUMNS] + ["steps", "cpu s"]]
     missed = 0
     for name, result in results.items():
-        met = verdict(result, precharge_phase)
+        met = verdict(result, precharge_phase, sense_phase)
         missed += sum(not value for value in met.values())
         cells = [form.format(result[key]) + ("" if met.get(key, True) else "*") for key, _, form in COLUMNS]
         rows.append([name] + cells + [f"{result['steps']:.0f}", f"{times[name]:.1f}"])
-    limits = ["limit", "0", "at least 100", f"at most {precharge_phase * 1e12:.0f}", "at most 0.1", "at most 1",
-              "", "above 0", "above 0", "", ""]
+    limits = ["limit", "0", "at least 100", f"at most {precharge_phase * 1e12:.0f}",
+              f"at most {sense_phase * 1e12:.0f}", "at most 0.1", "at most 1", "", "above 0", "above 0", "", ""]
     rows.append(limits)
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
@@ -255,6 +260,7 @@ def main(argv=None):
     if unknown:
         parser.error(f"no corner {', '.join(unknown)} in {LIMITS.name}")
     precharge_phase = phase("t_pch", overrides)
+    sense_phase = phase("t_sense", overrides)
 
     try:
         cells = schematic() if args.schematic else extracted()
@@ -273,14 +279,14 @@ def main(argv=None):
 
     results = {name: result for name, result, _ in outcomes}
     times = {name: seconds_used for name, _, seconds_used in outcomes}
-    lines, missed = table(results, times, precharge_phase)
+    lines, missed = table(results, times, precharge_phase, sense_phase)
     if args.corners or args.param:
         command = "python3 -m gulrow.column " + " ".join(sys.argv[1:] if argv is None else argv)
     else:
         command = "make column" + " SCHEMATIC=1" * args.schematic
     print(f"command = {command.strip()}")
     print(f"phases: precharge {precharge_phase * 1e9:.3f} ns, access {phase('t_acc', overrides) * 1e9:.3f} ns, "
-          f"sense {phase('t_sense', overrides) * 1e9:.3f} ns")
+          f"sense {sense_phase * 1e9:.3f} ns")
     print("\n".join(lines))
     print(f"missed = {missed}")
     print(f"seconds = {time.monotonic() - start:.0f}")

@@ -11,6 +11,7 @@ from gulrow.sizing import common
 from conftest import CASES, ROOT
 
 PHASE = 290e-12                     # s, precharge phase of the bench
+SENSE = 670e-12                     # s, sense phase of the bench
 TT = ("tt", common.corners(column.LIMITS)["tt"])
 
 
@@ -21,6 +22,7 @@ def printed(**changes):
         "read_match":     [1] * 8,
         "split_mv":       [-300, 310, 305, -320, -300, 310, 305, -320],
         "develop_ps":     [280] * 8,
+        "resolve_ps":     [440] * 8,
         "precharge_ps":   [190, 160, 190, 160, 190, 160, 190, 160],
         "sel_guard_ps":   [130, 160, 130, 160, 130, 160, 130, 160],
         "write_level_v":  [0.02] * 12,
@@ -42,7 +44,7 @@ def summary(**changes):
 # ------------------------------------------------------------------------------
 
 def test_healthy_output_meets_every_row():
-    assert all(column.verdict(summary(), PHASE).values())
+    assert all(column.verdict(summary(), PHASE, SENSE).values())
 
 
 @pytest.mark.parametrize("name, inside, past, row", [
@@ -50,30 +52,32 @@ def test_healthy_output_meets_every_row():
     ("precharge_ps",  [289.99] + [190] * 7,   [290.01] + [190] * 7,   "precharge"),
     ("write_level_v", [0.0999] + [0.02] * 11, [0.1001] + [0.02] * 11, "write_v"),
     ("mux_fight_ua",  [0.999],                [1.001],                "mux_ua"),
+    ("resolve_ps",    [669.99] + [440] * 7,   [670.01] + [440] * 7,   "resolve"),
 ])
 def test_just_inside_and_just_past_each_limit(name, inside, past, row):
-    assert column.verdict(summary(**{name: inside}), PHASE)[row]
-    assert not column.verdict(summary(**{name: past}), PHASE)[row]
+    assert column.verdict(summary(**{name: inside}), PHASE, SENSE)[row]
+    assert not column.verdict(summary(**{name: past}), PHASE, SENSE)[row]
 
 
-def test_precharge_never_done_is_missed():
-    assert not column.verdict(summary(precharge_ps=[999] + [190] * 7), PHASE)["precharge"]
+def test_precharge_or_output_never_done_is_missed():
+    assert not column.verdict(summary(precharge_ps=[999] + [190] * 7), PHASE, SENSE)["precharge"]
+    assert not column.verdict(summary(resolve_ps=[999] + [440] * 7), PHASE, SENSE)["resolve"]
 
 
 def test_negative_split_counts_by_its_size():
-    assert column.verdict(summary(split_mv=[-100.01] + [300] * 7), PHASE)["split_mv"]
-    assert not column.verdict(summary(split_mv=[-99.99] + [300] * 7), PHASE)["split_mv"]
+    assert column.verdict(summary(split_mv=[-100.01] + [300] * 7), PHASE, SENSE)["split_mv"]
+    assert not column.verdict(summary(split_mv=[-99.99] + [300] * 7), PHASE, SENSE)["split_mv"]
 
 
 def test_misread_is_counted_and_missed():
     result = summary(read_value=[1] + list(column.EXPECTED[1:]), read_match=[0] + [1] * 7, errors=[1])
     assert result["errors"] == 1
-    assert not column.verdict(result, PHASE)["errors"]
+    assert not column.verdict(result, PHASE, SENSE)["errors"]
 
 
 def test_broken_guard_is_missed():
-    assert not column.verdict(summary(write_guard_ps=[-441] + [3600] * 11), PHASE)["we_guard"]
-    assert not column.verdict(summary(sel_guard_ps=[-999] + [160] * 7), PHASE)["sel_guard"]
+    assert not column.verdict(summary(write_guard_ps=[-441] + [3600] * 11), PHASE, SENSE)["we_guard"]
+    assert not column.verdict(summary(sel_guard_ps=[-999] + [160] * 7), PHASE, SENSE)["sel_guard"]
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +138,7 @@ def test_missing_or_garbled_cpu_time_fails(log):
 
 
 def test_phase_from_bench_and_override():
-    assert column.phase("t_pch") == pytest.approx(PHASE)
+    assert column.phase("t_pch") == pytest.approx(PHASE, SENSE)
     assert column.phase("t_pch", {"t_pch": "1n"}) == pytest.approx(1e-9)
     with pytest.raises(column.ColumnError):
         column.seconds("0.29x")
@@ -159,7 +163,7 @@ def broken_run(tmp_path_factory):
 
 def test_schematic_at_tt_meets_every_row(healthy_run):
     result, cpu, _ = healthy_run
-    assert all(column.verdict(result, PHASE).values()), result
+    assert all(column.verdict(result, PHASE, SENSE).values()), result
     assert result["errors"] == 0 and cpu > 0
 
 

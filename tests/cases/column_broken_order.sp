@@ -124,6 +124,7 @@ badr7 address7 0 v = {vdd} * (v(pat_row) == 7 ? 1 : 0) * v(w_wl)
 vk_vdd     k_vdd     0 {vdd}
 vk_cycle   k_cycle   0 {t_cycle}
 vk_cycles  k_cycles  0 {cycles}
+vk_sense   k_sense   0 {t_sense_at}
 vk_restore k_restore 0 {t_restore_at}
 
 .tran 2p {cycles*t_cycle} 0 10p
@@ -134,11 +135,12 @@ vk_restore k_restore 0 {t_restore_at}
 * A read prints read_value (1 for Q high, 0 for Q_N high, 999 when neither
 * output is decided as SAE falls), read_match, split_mv (SBL - SBLB as SEL_N
 * rises through 0.5 VDD), develop_ps (word line rising through 0.5 VDD to
-* SEL_N rising through 0.5 VDD), precharge_ps (PCH_N falling through 0.5 VDD
-* to both bitlines of the column within 50 mV of VDD and within 10 mV of each
-* other, 999 if not inside the phase) and sel_guard_ps (bitlines back within
-* 50 mV of VDD to SEL_N leaving VDD - 50 mV, -999 if not back inside the
-* phase).
+* SEL_N rising through 0.5 VDD), resolve_ps (start of the sense phase to the
+* higher output reaching 0.8 VDD, 999 if not before SAE falls), precharge_ps
+* (PCH_N falling through 0.5 VDD to both bitlines of the column within 50 mV
+* of VDD and within 10 mV of each other, 999 if not inside the phase) and
+* sel_guard_ps (bitlines back within 50 mV of VDD to SEL_N leaving VDD - 50
+* mV, -999 if not back inside the phase).
 *
 * A write prints write_level_v, the lowest level of the bitline it pulls down
 * while the word line is above 0.5 VDD, and write_guard_ps, the time from the
@@ -159,6 +161,7 @@ let half = supply / 2
 let top = supply - 0.05
 let tc = v(k_cycle)[0]
 let count = v(k_cycles)[0]
+let sense = v(k_sense)[0]
 let decide = v(k_restore)[0]
 let finish = tc * count
 
@@ -180,6 +183,7 @@ let i_sbl = abs(i(vsbl))
 let i_sblb = abs(i(vsblb))
 let fight = wsel_on * (i_sbl + i_sblb + abs(i_sbl - i_sblb)) / 2
 let word = v(wl0) + v(wl1) + v(wl2) + v(wl3) + v(wl4) + v(wl5) + v(wl6) + v(wl7)
+let output = (v(q) + v(q_n) + abs(v(q) - v(q_n))) / 2
 
 let errors = 0
 let most_charge = 0
@@ -242,6 +246,14 @@ while k < count
     meas tran word_at when word=$&half rise=1 from=$&pch_rise to=$&stop
     let develop = (sel_rise - word_at) * 1e12
     let decided = start + decide
+    let sensed = start + sense
+    let level_out = 0.8 * supply
+    meas tran output_max max output from=$&sensed to=$&decided
+    let resolve = 999
+    if output_max gt level_out
+      meas tran output_at when output=$&level_out rise=1 from=$&sensed to=$&decided
+      let resolve = (output_at - sensed) * 1e12
+    end
     meas tran q_at find v(q) at=$&decided
     meas tran qn_at find v(q_n) at=$&decided
     let value = 999
@@ -265,6 +277,7 @@ while k < count
     echo "read_match = $&match"
     echo "split_mv = $&split_mv"
     echo "develop_ps = $&develop"
+    echo "resolve_ps = $&resolve"
     echo "precharge_ps = $&precharge"
     echo "sel_guard_ps = $&guard"
   else
