@@ -241,7 +241,9 @@ built.
        trio and every read followed a write of the same value.
      - precharge_removed fails spec:errors in ``signoff run
        signoff/array8x8.toml``.
-     - open; the column periphery and the array are not built yet
+     - open; on the schematic column pair precharge_removed does not
+       misread at a precharge phase sized to the healthy need, so its patch
+       is not committed (doc/column.rst, section 6)
    * - DR-20
      - The array's CI budget was four to five times too small.
      - ``.ci/run`` timed under ``taskset -c 0,1`` within 60 minutes with

@@ -45,7 +45,11 @@ current-mirror differential amplifier on the same bitline model at all five
 corners and prints one table of delay, energy, static current and offset
 (doc/sense_amp.rst, section 7). `make compare-bitcell` runs the bitcell
 benches on the bitcell and on the same circuit at the kit cell's sizes
-(doc/bitcell.rst, section 4.1). `make sizes` builds the sense amplifier at
+(doc/bitcell.rst, section 4.1). `make column` runs the write-then-read
+pattern on a column pair of the extracted cells at the five corners, one
+ngspice process a core, and prints errors, split, precharge time, write
+level and read-mux current for each; `SCHEMATIC=1` runs the committed
+netlists instead (doc/column.rst). `make sizes` builds the sense amplifier at
 both ends and the middle of every accepted device range, each under
 `build/sizes/`, and passes only if DRC and LVS pass on all of them (Sense
 Amplifier Floorplan, section 7).
