@@ -136,10 +136,8 @@ must flip its cell leaves it unflipped, and four of the eight reads misread.
    * - ``python3 -m gulrow.column --schematic --corners ss --param t_acc=0.24n``
      - no error, highest write level 0.078 V
 
-Note that the needs are those of the schematic cells. A run outside the flow
-with the extracted bitcell and sense amplifier and the schematic periphery
-needed 333.5 ps of precharge at ss, so the phases must be found again on the
-extracted column once all three column cells are drawn (section 8).
+Note that the needs are those of the schematic cells. The extracted column
+needs longer phases at ss, which are given in section 8.
 
 3. Bench
 ========
@@ -403,9 +401,8 @@ within about 30 ps. The displacement current through the capacitance of the
 read-mux devices, which are off, peaks at 1.07 uA and carries 0.10 fC in the
 cycle, against 21.8 fC for the broken order of section 5. The row of Gulrow
 Architecture, section 7.5 counts the peak current, so the miss stands on the
-schematic. A run outside the flow with the extracted bitcell and sense
-amplifier and the schematic periphery gave 0.75 uA at ff and 0.20 uA at ss,
-because the wiring capacitance slows the edge.
+schematic. On the extracted column the mux's own wiring adds a larger
+coupling current (section 8).
 
 Each run took 35 s to 46 s of transient time on one core with 8904 time
 points (maximum step 10 ps), and the five corners took 84 s on 3 cores.
@@ -569,12 +566,106 @@ the current or the bench's timing would break.
 8. Extracted run
 ================
 
-The extracted run of ``make column`` needs the layouts of all three column
-cells. Until they are built, ``make column`` stops at the first cell that
-``signoff extract`` cannot extract, and the figures of this datasheet are
-those of the schematic. Once the cells are drawn, the phases of section 2
-are found again on the extracted column at ss with the same commands and
-margin.
+Once the three column cells were drawn, ``make column JOBS=3`` ran on the
+extracted cells at commit d382b5c, with the phases of section 2. Its table is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 11 11 11 11 11 9 9 8
+
+   * - Corner
+     - Errors
+     - Least \|split\| (mV)
+     - Worst precharge (ps)
+     - Worst resolve (ps)
+     - Highest write level (V)
+     - Read-mux current (uA)
+     - Read-mux charge (fC)
+     - Least SEL_N guard (ps)
+     - Least WE guard (ps)
+   * - tt
+     - 0
+     - 428.6
+     - 236.4
+     - 331.0
+     - -0.0124
+     - 3.910, missed
+     - 0.487
+     - 91
+     - 380
+   * - ss
+     - 0
+     - 250.8
+     - 999, missed
+     - 488.4
+     - 0.0933
+     - 2.015, missed
+     - 0.391
+     - -999, missed
+     - 380
+   * - ff
+     - 0
+     - 507.4
+     - 144.4
+     - 242.4
+     - -0.0116
+     - 6.455, missed
+     - 0.553
+     - 183
+     - 370
+   * - sf
+     - 0
+     - 444.0
+     - 207.2
+     - 313.7
+     - -0.0025
+     - 3.627, missed
+     - 0.489
+     - 119
+     - 370
+   * - fs
+     - 0
+     - 407.3
+     - 260.4
+     - 348.0
+     - -0.0139
+     - 4.211, missed
+     - 0.493
+     - 67
+     - 380
+
+The phases found on the schematic are too short for the extracted column at
+ss. With a 1 ns precharge phase the worst precharge time is 379.9 ps, and the
+write of 1 to row 7 of column 0 in cycle 5 does not flip its cell, so the read
+of cycle 7 misreads and the write level reaches 0.1012 V. An access phase of
+0.40 ns removes both (write level 0.0733 V), and the worst resolve time is
+478.5 ps. The same rule as in section 2 therefore gives 0.57 ns, 0.60 ns and
+0.72 ns, and ``python3 -m gulrow.column --jobs 3 --param t_pch=0.57n --param
+t_acc=0.6n --param t_sense=0.72n`` meets every limit at every corner on the
+extracted cells except the read-mux current, with a least split of 390.4 mV
+and a worst precharge time of 369.9 ps at ss. The bench keeps the schematic
+phases until the design review decides which column sets them.
+
+The read-mux current misses at every corner on the extracted cells (2.0 uA
+to 6.5 uA), and again it is not a fight. The extracted column mux couples
+each bitline to its sense node through its wiring (0.110 fF from BL0 and
+0.127 fF from BL1 to SBL, 0.171 fF from BLB0 and 0.156 fF from BLB1 to
+SBLB), so each write edge drives a current spike through the 0 V sources. The
+charge of one write cycle stays at 0.39 fC to 0.56 fC, against 21.8 fC for
+the broken order on the schematic. A peak limit of 1 uA cannot be met with this wiring, so the
+row needs either a figure that leaves out displacement current, such as the
+charge of one write cycle, or less coupling in the mux.
+
+The fault of section 6 was also run outside the flow on the extracted
+bitcell, column mux, write driver and sense amplifier with the schematic
+precharge without MPP1, because the precharge generator draws the trio with
+MPP1 and cannot build the faulty cell. At the phases of 0.57 ns, 0.60 ns and
+0.72 ns it read every bit right at ss, tt and fs, with a least split of
+158.8 mV at ss, and only the worst precharge time (999) showed the fault.
+
+Each extracted run took 46 s to 55 s of transient time on one core with 8904
+time points.
 
 9. Layout
 =========
