@@ -670,4 +670,112 @@ time points.
 9. Layout
 =========
 
-To be written.
+The three column cells are drawn by their generators from their parameter
+files with the primitives alone, and each passes the kit's full DRC deck
+(LU.b included), LVS and extraction on its own in ``signoff run
+signoff/array8x8.toml``. Each is as tall as its rows allow, and its
+parameter file holds that least height, so a shorter frame is refused. The
+table below gives the drawn cells and the figures of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 26
+
+   * - Cell
+     - Width
+     - Height
+     - Area
+     - Wiring
+     - Devices
+   * - precharge
+     - 3.36 um
+     - 1.63 um
+     - 5.477 um2
+     - 1.84 fF
+     - MPP1, MPP2 0.3 um, MPE 0.2 um
+   * - column_mux
+     - 6.72 um
+     - 4.305 um
+     - 28.93 um2
+     - 13.50 fF
+     - read PMOS 1.0 um, write NMOS 0.6 um
+   * - write_driver
+     - 6.72 um
+     - 3.725 um
+     - 25.03 um2
+     - 5.36 fF
+     - NAND NMOS 1.0 um, NAND PMOS 0.5 um, inverter 0.45/0.3 um
+
+9.1 Precharge
+-------------
+
+The precharge is drawn by gulrow/blocks/precharge.py with the
+precharge/equaliser trio primitive, the column strip for the frame and the
+bitline tracks, and the guard ring primitive for the tie row. The whole cell
+is n-well and holds no NMOS, so it has an n-well tie and no substrate tie.
+From the bottom up it holds the three gate heads of PCH_N on the bottom
+edge, joined on Metal1, with PCH_N crossing the full width on Metal3, the
+PMOS island (VDD, MPP1, BL, MPE, BLB, MPP2, VDD) centred in the cell, and
+the n-well tie row with the full-width VDD rail on Metal1. BL and BLB leave
+their diffusions through Via1 under the VDD rail and run on Metal2 over the
+full height at x = 0.22 um and 3.14 um, so the cell abuts a bitcell column.
+Its bottom edge must meet the n-well edge of a bitcell, because against the
+substrate tie edge its n-well would stand closer than NW.f. The accepted
+widths are 0.15 um to 0.6 um for MPP1 and MPP2, drawn alike, and 0.15 um to
+0.4 um for MPE, and the four combinations of the range ends pass DRC and
+LVS.
+
+.. image:: column/precharge.png
+
+9.2 Column mux
+--------------
+
+The column mux is drawn by gulrow/blocks/column_mux.py with the column strip
+for the pass rows and their routing and the guard ring primitive for the tie
+rows. The tie rows are flipped against the bitcell's, so that the substrate
+tie abuts the bitcell above and the n-well tie abuts the sense amplifier's
+ring below. From the bottom up the cell holds the n-well tie row, SEL_N1 and
+SEL_N0 on Metal3, the PMOS read row with its gate heads down, the well edge,
+the NMOS write row with its heads up, WD and WDB on Metal4, WSEL0 and WSEL1
+on Metal3, and the substrate tie row. The read row holds BL0, MPR0, SBL,
+MPR1, BL1 and, mirrored, BLB1, MPRB1, SBLB, MPRB0, BLB0, so that both sense
+nodes see the same wiring and the same select heads. With both strips in the
+same order SBLB coupled twice as much to SEL_N0 as SBL did, which would kick
+the split as SEL_N0 rises before sensing. SBL and SBLB enter the bottom edge
+on Metal2 at x = 2.95 um and 3.77 um, where the sense amplifier's BL and BLB
+leave its top edge, and the four bitlines leave the top edge on Metal2 at
+x = 0.22, 3.14, 3.58 and 6.50 um. No track runs the full height. SBL and
+SBLB carry 0.87 fF and 0.91 fF of wiring. The accepted widths are 0.3 um to
+1.5 um for the read PMOS and 0.3 um to 1.2 um for the write NMOS, the four
+of a row drawn alike, and the range ends pass DRC and LVS.
+
+Note that the kit's Magic extraction merges two Via1 cuts of different nets
+that stand exactly 0.22 um apart into one contact, which LVS then reports as
+a short. The BLB0 riser is placed to keep the cuts further apart.
+
+.. image:: column/column_mux.png
+
+9.3 Write driver
+----------------
+
+The write driver is drawn by gulrow/blocks/write_driver.py with the column
+strip for the devices and the guard ring primitive for the tie rows. From
+the bottom up it holds the substrate tie row, the NMOS row in two strips
+([WD] MNA1 [WD_X] MNA2 [VSS] and [DIN_N] MNI [VSS] MNB2 [WDB_X] MNB1
+[WDB]), a gap in which every gate line runs straight to its PMOS, the PMOS
+row ([VDD] MPA1 [WD] MPA2 [VDD] and [DIN_N] MPI [VDD] MPB2 [WDB] MPB1
+[VDD]) in the n-well, and the n-well tie row. The series NMOS of each NAND
+share their middle diffusion. WE crosses the full width on Metal3, WD and
+WDB on Metal4, and DIN is a vertical Metal2 pin at x = 4.385 um that reaches
+the bottom edge. The driver carries no bitline, and its Metal2 keeps Mn_b
+clear of the bitline tracks and of the sense amplifier's inputs. The
+accepted widths are 0.5 um to 1.5 um for the NAND NMOS, 0.3 um to 1.0 um
+for the NAND PMOS, 0.45 um to 0.9 um for MPI and 0.3 um to 0.6 um for MNI,
+and the range ends pass DRC and LVS.
+
+.. image:: column/write_driver.png
+
+The cells are placed in the array by the array issue. WD and WDB cross both
+the mux and the driver on Metal4, so that the array can strap them together,
+and the control lines cross each cell on Metal3 so that a row of cells
+shares them.
