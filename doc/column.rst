@@ -775,7 +775,7 @@ and the range ends pass DRC and LVS.
 
 .. image:: column/write_driver.png
 
-The cells are placed in the array by the array issue. WD and WDB cross both
+The array that places these cells is not built yet. WD and WDB cross both
 the mux and the driver on Metal4, so that the array can strap them together,
 and the control lines cross each cell on Metal3 so that a row of cells
 shares them.
