@@ -11,9 +11,9 @@ Column bench of the column pair
 
 .param vdd=1.2 cload=20f
 .param t_cycle=4n                             $ one access
-.param t_pch=0.29n                            $ precharge, PCH_N low
-.param t_acc=0.36n                            $ access, word line high
-.param t_sense=0.67n                          $ sense, SAE high
+.param t_pch=0.57n                            $ precharge, PCH_N low
+.param t_acc=0.6n                             $ access, word line high
+.param t_sense=0.72n                          $ sense, SAE high
 .param e_ctl=50p                              $ control input edge
 .param e_sae=50p                              $ SAE and SAE_N input edge
 .param cycles=20
@@ -144,13 +144,26 @@ vk_restore k_restore 0 {t_restore_at}
 * through 50 mV. It is -999 if any SEL_N is below VDD - 50 mV at the end of
 * the next precharge phase.
 *
-* The run ends with errors, mux_fight_ua (the largest current through either
-* 0 V source while a WSEL is above 50 mV), mux_fight_fc (the largest charge
-* that the same current carries in one write cycle) and steps. A current
-* spike that only charges the mux's own capacitance carries a small fraction
-* of a femtocoulomb, and a fight carries many.
+* The run ends with errors, mux_fight_ua, mux_port_ua, mux_port_fc and steps.
+* mux_fight_ua is the largest channel current (ids) of any read-mux device
+* while a WSEL is above 50 mV, which is the current of a fight. mux_port_ua is
+* the largest current through either 0 V source in the same window and
+* mux_port_fc the largest charge that it carries in one write cycle. The port
+* current also holds the displacement current into the mux's own wiring and
+* the off devices' capacitance, so it is printed for information only.
+*
+* The runner names the read-mux devices of the column_mux subcircuit in the
+* variable mux_devices, because the extracted netlist numbers its devices.
 
 .control
+* Channel current of each read-mux device
+* A save of one vector drops the default of all nodes, so save all comes
+* first. The device name is braced because ngspice reads the dot after a
+* variable as part of its name.
+save all
+foreach device $mux_devices
+  save @n.xmux.{$device}.nsg13_lv_pmos[ids]
+end
 run
 let supply = v(k_vdd)[0]
 let half = supply / 2
@@ -173,11 +186,17 @@ let write_on0 = (v(we) gt 0.05) or (v(wsel0) gt 0.05)
 let write_on1 = (v(we) gt 0.05) or (v(wsel1) gt 0.05)
 let split = v(sbl) - v(sblb)
 
-* Read-mux current while a write mux is on
+* Read-mux channel and port currents while a write mux is on
 let wsel_on = (v(wsel0) gt 0.05) or (v(wsel1) gt 0.05)
+let channel = 0 * time
+foreach device $mux_devices
+  let drain = abs(@n.xmux.{$device}.nsg13_lv_pmos[ids])
+  let channel = (channel + drain + abs(channel - drain)) / 2
+end
+let fight = wsel_on * channel
 let i_sbl = abs(i(vsbl))
 let i_sblb = abs(i(vsblb))
-let fight = wsel_on * (i_sbl + i_sblb + abs(i_sbl - i_sblb)) / 2
+let port = wsel_on * (i_sbl + i_sblb + abs(i_sbl - i_sblb)) / 2
 let word = v(wl0) + v(wl1) + v(wl2) + v(wl3) + v(wl4) + v(wl5) + v(wl6) + v(wl7)
 let output = (v(q) + v(q_n) + abs(v(q) - v(q_n))) / 2
 
@@ -285,9 +304,9 @@ while k < count
     else
       meas tran level min line from=$&word_rise to=$&word_fall
     end
-    meas tran fight_charge integ fight from=$&start to=$&stop
-    if fight_charge gt most_charge
-      let most_charge = fight_charge
+    meas tran port_charge integ port from=$&start to=$&stop
+    if port_charge gt most_charge
+      let most_charge = port_charge
     end
 
     * Write-side guard up to the end of the next precharge phase
@@ -314,11 +333,13 @@ while k < count
 end
 
 let fight_ua = vecmax(fight) * 1e6
-let fight_fc = most_charge * 1e15
+let port_ua = vecmax(port) * 1e6
+let port_fc = most_charge * 1e15
 let steps = length(time)
 echo "errors = $&errors"
 echo "mux_fight_ua = $&fight_ua"
-echo "mux_fight_fc = $&fight_fc"
+echo "mux_port_ua = $&port_ua"
+echo "mux_port_fc = $&port_fc"
 echo "steps = $&steps"
 rusage trantime
 .endc

@@ -21,6 +21,9 @@ LIMITS = ROOT / "signoff" / "array8x8.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 FAILED = 999.0
 CPU = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
+MUX = re.compile(r"^\.subckt\s+column_mux\s(.*?)^\.ends\b", re.M | re.S | re.I)
+READ_GATES = {"SEL_N0", "SEL_N1"}
+SENSE_NODES = {"SBL", "SBLB"}
 
 # cell            configuration
 CELLS = (
@@ -48,7 +51,8 @@ COUNTS = {
     "write_guard_ps": WRITES,
     "errors":         1,
     "mux_fight_ua":   1,
-    "mux_fight_fc":   1,
+    "mux_port_ua":    1,
+    "mux_port_fc":    1,
     "steps":          1,
 }
 
@@ -142,7 +146,8 @@ def summary(figures, where):
         "precharge": worst_precharge(figures["precharge_ps"]),
         "write_v":   highest(figures["write_level_v"]),
         "mux_ua":    figures["mux_fight_ua"][0],
-        "mux_fc":    figures["mux_fight_fc"][0],
+        "port_ua":   figures["mux_port_ua"][0],
+        "port_fc":   figures["mux_port_fc"][0],
         "sel_guard": least(figures["sel_guard_ps"]),
         "we_guard":  least(figures["write_guard_ps"]),
         "steps":     figures["steps"][0],
@@ -192,13 +197,37 @@ def extracted():
     return "\n".join(texts)
 
 
+def mux_devices(cells):
+    """Instance names of the four read-mux devices (PMOS from SEL_N0 or SEL_N1 to SBL or SBLB) of column_mux."""
+    found = MUX.search(cells)
+    if not found:
+        raise ColumnError("the netlist holds no column_mux subcircuit")
+    devices = []
+    for line in found[1].splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5].lower() != "sg13_lv_pmos":
+            continue
+        drain, gate, source = (field.upper() for field in fields[1:4])
+        if gate in READ_GATES and SENSE_NODES & {drain, source}:
+            devices.append(fields[0].lower())
+    if len(devices) != 4:
+        raise ColumnError(f"column_mux holds {len(devices)} read-mux devices, not 4")
+    return devices
+
+
+def deck(corner, cells, overrides, bench):
+    """The deck of one corner, with the read-mux devices named ahead of the bench's control section."""
+    _, (process, vdd, temp, passives) = corner
+    named = f"{cells}\n.control\nset mux_devices = ( {' '.join(mux_devices(cells))} )\n.endc\n"
+    return spice.deck(bench, named, process, {"vdd": vdd} | overrides, temp, passives=passives)
+
+
 def one(job):
     """(corner, summary, cpu seconds) of one run at one corner."""
     corner, cells, overrides, folder, bench = job
-    name, (process, vdd, temp, passives) = corner
+    name = corner[0]
     where = folder / name
-    text = spice.deck(bench, cells, process, {"vdd": vdd} | overrides, temp, passives=passives)
-    figures = spice.run(text, where)
+    figures = spice.run(deck(corner, cells, overrides, bench), where)
     log = (where / "deck.log").read_text()
     return name, summary(figures, name), cpu_seconds(log, name)
 
@@ -215,7 +244,8 @@ COLUMNS = (
     ("resolve",    "worst resolve ps",      "{:.1f}"),
     ("write_v",    "highest write level V", "{:.4f}"),
     ("mux_ua",     "read-mux current uA",   "{:.3f}"),
-    ("mux_fc",     "read-mux charge fC",    "{:.3f}"),
+    ("port_ua",    "mux port current uA",   "{:.3f}"),
+    ("port_fc",    "mux port charge fC",    "{:.3f}"),
     ("sel_guard",  "least SEL_N guard ps",  "{:.0f}"),
     ("we_guard",   "least WE guard ps",     "{:.0f}"),
 )
@@ -231,7 +261,7 @@ def table(results, times, precharge_phase, sense_phase):
         cells = [form.format(result[key]) + ("" if met.get(key, True) else "*") for key, _, form in COLUMNS]
         rows.append([name] + cells + [f"{result['steps']:.0f}", f"{times[name]:.1f}"])
     limits = ["limit", "0", "at least 100", f"at most {precharge_phase * 1e12:.0f}",
-              f"at most {sense_phase * 1e12:.0f}", "at most 0.1", "at most 1", "", "above 0", "above 0", "", ""]
+              f"at most {sense_phase * 1e12:.0f}", "at most 0.1", "at most 1", "", "", "above 0", "above 0", "", ""]
     rows.append(limits)
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = ["  ".join(cell.ljust(width) if column == 0 else cell.rjust(width)
