@@ -276,6 +276,7 @@ def main(argv=None):
     parser.add_argument("--schematic", action="store_true", help="the committed netlists in place of the extracted ones")
     parser.add_argument("--corners", nargs="+", help="corner names of the table (default all five)")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="bench parameter, such as t_pch=0.3n")
+    parser.add_argument("--bench", type=pathlib.Path, default=BENCH, help="a copy of the bench, such as a test case")
     args = parser.parse_args(argv)
     overrides = {}
     for item in args.param:
@@ -289,8 +290,9 @@ def main(argv=None):
     unknown = [name for name in chosen if name not in corners]
     if unknown:
         parser.error(f"no corner {', '.join(unknown)} in {LIMITS.name}")
-    precharge_phase = phase("t_pch", overrides)
-    sense_phase = phase("t_sense", overrides)
+    bench = args.bench.resolve()
+    precharge_phase = phase("t_pch", overrides, bench)
+    sense_phase = phase("t_sense", overrides, bench)
 
     try:
         cells = schematic() if args.schematic else extracted()
@@ -298,7 +300,9 @@ def main(argv=None):
         print(f"column: {error}", file=sys.stderr)
         return 1
     folder = ROOT / "build" / "column" / ("schematic" if args.schematic else "extracted")
-    jobs = [((name, corners[name]), cells, overrides, folder, BENCH) for name in chosen]
+    if bench != BENCH:
+        folder = folder / bench.stem
+    jobs = [((name, corners[name]), cells, overrides, folder, bench) for name in chosen]
     start = time.monotonic()
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
@@ -310,12 +314,12 @@ def main(argv=None):
     results = {name: result for name, result, _ in outcomes}
     times = {name: seconds_used for name, _, seconds_used in outcomes}
     lines, missed = table(results, times, precharge_phase, sense_phase)
-    if args.corners or args.param:
+    if args.corners or args.param or bench != BENCH:
         command = "python3 -m gulrow.column " + " ".join(sys.argv[1:] if argv is None else argv)
     else:
         command = "make column" + " SCHEMATIC=1" * args.schematic
     print(f"command = {command.strip()}")
-    print(f"phases: precharge {precharge_phase * 1e9:.3f} ns, access {phase('t_acc', overrides) * 1e9:.3f} ns, "
+    print(f"phases: precharge {precharge_phase * 1e9:.3f} ns, access {phase('t_acc', overrides, bench) * 1e9:.3f} ns, "
           f"sense {sense_phase * 1e9:.3f} ns")
     print("\n".join(lines))
     print(f"missed = {missed}")
