@@ -12,7 +12,7 @@ Column bench of the column pair
 .param vdd=1.2 cload=20f
 .param t_cycle=4n                             $ one access
 .param t_pch=0.57n                            $ precharge, PCH_N low
-.param t_acc=0.6n                             $ access, word line high
+.param t_acc=0.56n                            $ access, word line high
 .param t_sense=0.72n                          $ sense, SAE high
 .param e_ctl=50p                              $ control input edge
 .param e_sae=50p                              $ SAE and SAE_N input edge
