@@ -42,8 +42,11 @@ The instances are listed below.
      - BL and BLB on SBL and SBLB, 20 fF on Q and on Q_N
 
 A 0 V source (vsbl, vsblb) sits between each mux output and the sense
-amplifier. Each one carries the sum of the two read-mux devices on its sense
-node, MPR0 and MPR1 on SBL and MPRB0 and MPRB1 on SBLB.
+amplifier. Each one carries the current of the two read-mux devices on its
+sense node (MPR0 and MPR1 on SBL, MPRB0 and MPRB1 on SBLB), together with
+the displacement current into the mux's wiring on that node. The current
+through each read-mux device is read from the device's own channel
+(section 3).
 
 2. Cycle
 ========
@@ -79,11 +82,13 @@ PCH_N falls at the end of the restore phase, not at its start, so that the
 precharge phase alone restores the bitlines. Every control edge at a driver
 input takes 50 ps.
 
-The precharge, access and sense phases are each sized to the need of the
-schematic column at ss (1.08 V, 125 C) with a margin of 1.5, and the restore
-phase takes the rest of the cycle. A padded access or precharge phase would
-let a half-restored bitline read right, which would hide the precharge fault
-of section 6 (Design Review of the Gulrow Plan, DR-19). The chosen lengths
+The signed-off views of the cells are extracted, so the precharge, access and
+sense phases are each sized to the need of the extracted column at ss
+(1.08 V, 125 C) with a margin of 1.5, and the restore phase takes the rest of
+the cycle. The precharge phase is therefore the healthy precharge time at ss
+on the extracted column times 1.5 (Design Review of the Gulrow Plan, DR-19).
+A padded access or precharge phase would let a half-restored bitline read
+right, which would hide the precharge fault of section 6. The chosen lengths
 are given below.
 
 .. list-table::
@@ -97,31 +102,36 @@ are given below.
      - Parameter
    * - precharge
      - worst precharge time of the reads with a 1 ns phase
-     - 193.5 ps
-     - 0.29 ns
+     - 379.9 ps
+     - 0.57 ns
      - t_pch
    * - access
      - shortest phase in which every write flips its cell, with the bitline
        below 0.1 V while the word line is high
-     - 0.24 ns
-     - 0.36 ns
+     - 0.37 ns
+     - 0.56 ns
      - t_acc
    * - sense
      - worst time from the start of the phase to the higher output at
-       0.8 VDD
-     - 444.0 ps
-     - 0.67 ns
+       0.8 VDD, with the shortest access
+     - 476.8 ps
+     - 0.72 ns
      - t_sense
    * - restore
      - remainder of the 4 ns cycle
      -
-     - 2.68 ns
+     - 2.15 ns
      -
 
-The needs come from the commands below on the schematic at ss. The access
-need is set by the write. A read alone develops 100 mV of split within about
-65 ps of its word line, but with an access phase of 0.23 ns every write that
-must flip its cell leaves it unflipped, and four of the eight reads misread.
+The needs come from the commands below, run on the extracted cells at ss at
+commit 1df0d4a. The access need is set by the write. With an access phase of
+0.36 ns the write of 1 to row 7 of column 0 in cycle 5 leaves its cell
+unflipped with the bitline at 0.1011 V, and the read of cycle 7 misreads. The
+sense need is taken with the shortest access, because a shorter access
+leaves less split for the sense amplifier to resolve. The precharge time is
+read on the bench's time points, which lie about 10 ps apart, so the 369.9 ps
+of the chosen access and the 379.9 ps of the shortest one differ by one
+point. The larger one sets the phase.
 
 .. list-table::
    :header-rows: 1
@@ -129,15 +139,40 @@ must flip its cell leaves it unflipped, and four of the eight reads misread.
 
    * - Command
      - Result
-   * - ``python3 -m gulrow.column --schematic --corners ss --param t_pch=1n``
-     - worst precharge 193.5 ps, worst resolve 444.0 ps, no error
-   * - ``python3 -m gulrow.column --schematic --corners ss --param t_acc=0.23n``
-     - 4 errors
-   * - ``python3 -m gulrow.column --schematic --corners ss --param t_acc=0.24n``
-     - no error, highest write level 0.078 V
+   * - ``python3 -m gulrow.column --jobs 1 --corners ss --param t_pch=1n
+       --param t_acc=0.37n``
+     - worst precharge 379.9 ps, worst resolve 476.8 ps, no error, highest
+       write level 0.0954 V
+   * - ``python3 -m gulrow.column --jobs 1 --corners ss --param t_acc=0.36n``
+     - 1 error, highest write level 0.1011 V
+   * - ``python3 -m gulrow.column --jobs 1 --corners ss --param t_acc=0.37n``
+     - no error, highest write level 0.0953 V
+   * - ``python3 -m gulrow.column --jobs 1 --corners ss --param t_pch=1n``
+     - worst precharge 369.9 ps, worst resolve 456.4 ps, no error
 
-Note that the needs are those of the schematic cells. The extracted column
-needs longer phases at ss, which are given in section 8.
+The schematic column needs less. The same method on the schematic cells,
+with the phases that the bench had before the column cells were drawn
+(0.29 ns, 0.36 ns and 0.67 ns), gave the needs below at the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 50 24
+
+   * - Phase
+     - Need
+     - Command
+     - Result
+   * - precharge, sense
+     - 193.5 ps, 444.0 ps
+     - ``python3 -m gulrow.column --jobs 1 --schematic --corners ss --param
+       t_pch=1n --param t_acc=0.36n --param t_sense=0.67n``
+     - no error
+   * - access
+     - 0.24 ns
+     - ``python3 -m gulrow.column --jobs 1 --schematic --corners ss --param
+       t_pch=0.29n --param t_acc=0.24n --param t_sense=0.67n``
+     - no error, highest write level 0.0782 V, and 4 errors with
+       ``t_acc=0.23n``
 
 3. Bench
 ========
@@ -259,11 +294,16 @@ below.
      - reads whose read_match is 0
    * - mux_fight_ua
      - once
-     - largest current through vsbl or vsblb while WSEL0 or WSEL1 is above
-       50 mV
-   * - mux_fight_fc
+     - largest channel current of any of the four read-mux devices while
+       WSEL0 or WSEL1 is above 50 mV
+   * - mux_port_ua
      - once
-     - largest charge that the same current carries in one write cycle
+     - largest current through vsbl or vsblb in the same window, printed for
+       information
+   * - mux_port_fc
+     - once
+     - largest charge that the port current carries in one write cycle,
+       printed for information
    * - steps
      - once
      - accepted time points of the transient
@@ -271,16 +311,29 @@ below.
 The transient time of the run is printed by ngspice as ``Transient analysis
 time``, which ``make column`` reads from the log.
 
+The read-mux current is the channel current that the kit's PSP device gives in
+a transient (``@n.xmux.<device>.nsg13_lv_pmos[ids]``), because the current
+through a 0 V source also holds the displacement current into the mux's wiring
+and into the off devices' capacitance (section 8). gulrow/column.py finds the
+four read-mux devices in the column_mux subcircuit of the netlist that it
+hands to the deck, as the sg13_lv_pmos devices whose gate is SEL_N0 or SEL_N1
+and which have SBL or SBLB as drain or source. The schematic names them XMPR0,
+XMPRB0, XMPR1 and XMPRB1, and the extracted netlist numbers its devices (X0,
+X1, X4 and X5 in the present layout). The runner fails unless it finds exactly
+four, and names them to the bench in the ngspice variable mux_devices, ahead
+of the bench's control section.
+
 ``make column`` (gulrow/column.py) extracts the five cells with ``signoff
 extract``, the bitcell from signoff/bitcell.toml, the sense amplifier from
 signoff/sense_amp.toml and the three column cells from signoff/array8x8.toml,
 and runs the bench at the five corners of signoff/array8x8.limits.toml, one
 ngspice process a core (``JOBS``, 2 unless set). ``make column SCHEMATIC=1``
-runs the committed netlists instead. The command prints one line for each
-corner and exits 1 when a run fails, a figure is missing, unreadable or
-miscounted, the misreads that it counts from the expected data differ from
-the bench's own count, or a limit is missed. A missed limit is marked with a
-star. The limits are those below.
+runs the committed netlists instead, and the option ``--bench`` of ``python3
+-m gulrow.column`` runs a copy of the bench, such as the broken order of
+section 5. The command prints one line for each corner and exits 1 when a run
+fails, a figure is missing, unreadable or miscounted, the misreads that it
+counts from the expected data differ from the bench's own count, or a limit is
+missed. A missed limit is marked with a star. The limits are those below.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +353,8 @@ star. The limits are those below.
      - at most 0.1 V
    * - read-mux current
      - at most 1 uA
+   * - mux port current, mux port charge
+     - none
    * - least SEL_N guard, least WE guard
      - above 0
 
@@ -307,12 +362,12 @@ star. The limits are those below.
 ==========
 
 The table below was printed by ``make column SCHEMATIC=1 JOBS=3`` at commit
-a4cd600 on the schematic netlists. The read-mux charge and the guards are
-described in section 5.
+1df0d4a on the schematic netlists, with the phases of section 2. The guards
+are described in section 5, and the extracted column in section 8.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 11 11 11 11 11 9 9 8
+   :widths: 8 7 10 10 10 10 9 9 9 9 9
 
    * - Corner
      - Errors
@@ -321,91 +376,97 @@ described in section 5.
      - Worst resolve (ps)
      - Highest write level (V)
      - Read-mux current (uA)
-     - Read-mux charge (fC)
+     - Mux port current (uA)
+     - Mux port charge (fC)
      - Least SEL_N guard (ps)
      - Least WE guard (ps)
    * - tt
      - 0
-     - 459.7
+     - 472.3
      - 121.0
-     - 313.4
+     - 292.7
      - -0.0104
+     - 0.042
      - 0.918
-     - 0.043
-     - 207
-     - 370
+     - 0.050
+     - 487
+     - 650
    * - ss
      - 0
-     - 365.8
+     - 413.2
      - 193.5
-     - 444.1
-     - -0.0137
-     - 0.352
-     - 0.030
-     - 135
-     - 380
+     - 427.1
+     - -0.0208
+     - 0.032
+     - 0.351
+     - 0.036
+     - 415
+     - 660
    * - ff
      - 0
-     - 508.8
+     - 509.3
      - 76.5
-     - 229.5
-     - -0.0207
-     - 1.073, missed
-     - 0.102
-     - 251
-     - 370
+     - 196.6
+     - -0.0208
+     - 0.173
+     - 1.073
+     - 0.143
+     - 531
+     - 650
    * - sf
      - 0
-     - 476.1
+     - 491.5
      - 109.4
-     - 292.7
+     - 261.2
      - -0.0132
+     - 0.104
      - 0.858
-     - 0.053
-     - 218
-     - 370
+     - 0.066
+     - 498
+     - 650
    * - fs
      - 0
-     - 440.4
+     - 451.5
      - 132.6
-     - 332.3
+     - 322.4
      - -0.0258
-     - 0.928
-     - 0.041
-     - 196
-     - 380
+     - 0.014
+     - 0.927
+     - 0.047
+     - 476
+     - 660
    * - limit
      - 0
      - at least 100
-     - at most 290
-     - at most 670
+     - at most 570
+     - at most 720
      - at most 0.1
      - at most 1
+     -
      -
      - above 0
      - above 0
 
-Every read is right at every corner, and the split is at least 365.8 mV. The
+Every read is right at every corner, and the split is at least 413.2 mV. The
 split is large because a column of eight rows is light. A bitline alone is
 3.9 fF, and a bitline with the mux on and the sense node 13.0 fF at tt
-(tests/cases/column_charge.sp). The split levels off near 460 mV at tt,
+(tests/cases/column_charge.sp). The split levels off near 470 mV at tt,
 because the PMOS read mux cannot pull SBLB much below its threshold while
 BLB itself falls to about 0 V. The write level is slightly below 0 V,
 because the falling word line couples onto the bitline before it crosses
 0.5 VDD.
 
-The read-mux current misses its limit at ff by 73 nA. It is not a fight. At
-ff the rising PCH_N and then the rising WE and WSEL lift the floating bitlines
-to about 1.54 V, and the write then pulls one of them down to about 0.6 V
-within about 30 ps. The displacement current through the capacitance of the
-read-mux devices, which are off, peaks at 1.07 uA and carries 0.10 fC in the
-cycle, against 21.8 fC for the broken order of section 5. The row of Gulrow
-Architecture, section 7.5 counts the peak current, so the miss stands on the
-schematic. On the extracted column the mux's own wiring adds a larger
-coupling current (section 8).
+The read-mux current stays under 0.18 uA. It is largest at ff (0.173 uA),
+where it is not a fight but the conduction of an off device. The rising
+PCH_N, WE and WSEL lift the floating bitlines above VDD, and in the write of
+cycle 13 BLB1 reaches 1.60 V while SEL_N1 and SBLB stand near 1.30 V and
+1.32 V. MPRB1 then conducts from BLB1 to SBLB in weak inversion, with 0.3 V
+between its source and gate. The mux port current reads 1.073 uA at ff,
+because it also carries the displacement current into the off devices'
+capacitance.
 
-Each run took 35 s to 46 s of transient time on one core with 8904 time
-points (maximum step 10 ps), and the five corners took 84 s on 3 cores.
+Each run took 31 s to 35 s of transient time on one core with 8904 time
+points (maximum step 10 ps), and the five corners took 68 s on 3 cores.
 
 5. Write contract
 =================
@@ -415,16 +476,17 @@ or write mux turns on until the bitlines are back within 50 mV of VDD
 (Gulrow Architecture, section 7.3). The bench shows the margin at both ends
 of that window. write_guard_ps runs from the last SEL_N rise to the write
 turning on, and sel_guard_ps from the bitlines being back to the next SEL_N
-falling. The least write guard (370 ps to 380 ps) belongs to the first write
+falling. The least write guard (650 ps to 660 ps) belongs to the first write
 of the run, which is timed from the start, and every later write has at
-least 3.6 ns. The least SEL_N guard is 135 ps at ss.
+least 3.4 ns. The least SEL_N guard is 415 ps at ss on the schematic and
+236 ps at ss on the extracted cells.
 
 tests/cases/column_broken_order.sp is a copy of the bench whose first lines
 say that it is a deliberate test bug. SEL_N of the written column falls with
 WE and WSEL in every write, so the sense amplifier's trio, which holds SBL
 and SBLB at VDD while PRE_N is low, fights the write driver through the read
-mux. The table below compares the two at tt on the schematic, and
-tests/test_column.py runs both.
+mux. The table below compares the two at tt on the schematic at commit
+1df0d4a, and tests/test_column.py runs both.
 
 .. list-table::
    :header-rows: 1
@@ -434,25 +496,35 @@ tests/test_column.py runs both.
      - Bench
      - Broken order
    * - read-mux current
+     - 0.042 uA
+     - 89.85 uA
+   * - mux port current
      - 0.918 uA
      - 77.45 uA
-   * - read-mux charge in one write cycle
-     - 0.043 fC
-     - 21.84 fC
+   * - mux port charge in one write cycle
+     - 0.050 fC
+     - 32.66 fC
    * - least WE guard
-     - 370 ps
-     - -441 ps
+     - 650 ps
+     - -641 ps
    * - highest write level
      - -0.0104 V
-     - 0.0828 V
+     - 0.0827 V
    * - errors
      - 0
      - 0
 
 The broken order reads right, because the write driver still wins, so only
-the current, the charge and the guard show the fault. The test requires the
-bench under 1 uA, the broken copy above 1 uA with a negative guard, and the
-broken charge more than 100 times the bench's.
+the current, the charge and the guard show the fault. ``python3 -m
+gulrow.column --jobs 3 --schematic --bench tests/cases/column_broken_order.sp``
+and the same command without ``--schematic`` ran it at the five corners at
+the same commit. The read-mux current was 49.0 uA (ss) to 152.6 uA (ff) on
+the schematic and 41.9 uA (ss) to 132.5 uA (ff) on the extracted cells, with
+every read right and the least WE guard between -635 ps and -660 ps. The
+fight also holds the written bitline above the 0.1 V write level at ff and
+sf on the schematic and at ss, ff and sf on the extracted cells. The test
+requires the bench under 1 uA, the broken copy above 1 uA with a negative
+guard, and the broken port charge more than 100 times the bench's.
 
 6. Precharge fault
 ==================
@@ -462,12 +534,11 @@ removes the BL pull-up MPP1 of the precharge, so that BL is restored only
 through the equaliser MPE from BLB. The pattern is meant to misread, because
 a read of 1 follows a write of 0 that pulled BL down.
 
-On the schematic the fault does not misread at any timing tried. With the
-patch applied in a copy of the project (MPP1 removed from
-gulrow/blocks/precharge_circuit.py, gulrow/blocks/precharge.toml and
-netlist/precharge.spice, and ``make netlist`` giving the same netlist),
-``make column SCHEMATIC=1`` at the chosen phases (0.29 ns, 0.36 ns and
-0.67 ns) gave the figures below.
+The column does not misread with the fault at the phases of section 2. The
+precharge generator draws the trio with MPP1 and refuses a device table
+without it, so the fault was applied by removing XMPP1 from
+netlist/precharge.spice in a copy of the project at commit 1df0d4a. ``make
+column SCHEMATIC=1 JOBS=3`` then gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -480,53 +551,94 @@ netlist/precharge.spice, and ``make netlist`` giving the same netlist),
      - Least SEL_N guard (ps)
    * - tt
      - 0
-     - 420.1
+     - 470.4
+     - 392.4
+     - 267
+   * - ss
+     - 0
+     - 391.0
+     - 999, missed
+     - 47
+   * - ff
+     - 0
+     - 509.0
+     - 237.9
+     - 401
+   * - sf
+     - 0
+     - 489.2
+     - 350.8
+     - 308
+   * - fs
+     - 0
+     - 448.6
+     - 433.9
+     - 226
+
+Every read is right, and at four corners the equaliser alone restores BL
+within the precharge phase of 0.57 ns. Shorter precharge phases in the same
+copy at ss did not misread either. ``python3 -m gulrow.column --jobs 1
+--schematic --corners ss --param t_pch=0.11n`` read every bit right with a
+least split of 77.7 mV, and ``--param t_pch=0.15n`` with 106.6 mV. A misread
+(2 of 8 reads, split -15.5 mV) appeared only with ``--param t_pch=0.15n
+--param t_acc=0.25n``, a precharge phase in which the intact precharge does
+not finish either and an access phase close to the write's need. At the end of a short precharge phase BL still stands well below
+VDD, but when SEL_N falls it shares charge with SBL, which holds more than
+twice the bitline's capacitance at VDD, and the cell then develops its split
+within about 0.1 ns.
+
+The same check was run outside the flow on the extracted bitcell, column
+mux, write driver and sense amplifier with the schematic precharge without
+MPP1, each corner through the runner's own deck at the phases of section 2.
+Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 24 24 22
+
+   * - Corner
+     - Errors
+     - Least \|split\| (mV)
+     - Worst precharge (ps)
+     - Least SEL_N guard (ps)
+   * - tt
+     - 0
+     - 414.2
      - 999, missed
      - -999, missed
    * - ss
      - 0
-     - 188.7
+     - 151.3
      - 999, missed
      - -999, missed
    * - ff
      - 0
-     - 506.0
-     - 237.9
-     - 121
+     - 504.7
+     - 497.9
+     - 183
    * - sf
      - 0
-     - 449.2
+     - 451.5
      - 999, missed
-     - 48
+     - -999, missed
    * - fs
      - 0
-     - 384.8
+     - 368.4
      - 999, missed
      - -999, missed
 
-At ss the shorter precharge phases of 0.11 ns to 0.29 ns with the chosen
-access phase gave no misread either. The shortest, ``python3 -m gulrow.column
---schematic --corners ss --param t_pch=0.11n`` in the same copy, read every
-bit right with a least split of 27.6 mV. A misread (2 of 8 reads) appeared
-only with ``--param t_pch=0.15n --param t_acc=0.25n``, a precharge phase in
-which the intact precharge does not finish either. The column therefore reads
-right without MPP1 at every phase that the intact precharge needs. At the end of the precharge phase BL
-still stands at about 0.7 V at ss, but when SEL_N falls it shares charge with
-SBL, which holds more than twice the bitline's capacitance at VDD, and the
-cell then develops its split within about 0.1 ns. The same check outside the
-flow with the extracted bitcell and sense amplifier misread 2 of 8 reads at
-a precharge phase of 0.29 ns, but none at 0.5 ns, the need of that column
-(333.5 ps) with the same margin, with a least split of 94.9 mV.
-
-On the schematic the fault is shown by the worst precharge time (999) at
-four corners and by the SEL_N guard (-999) at three, not by the pattern's
-errors, and at ff by no figure at all, since the read-mux current misses
-there with or without the fault. The
-patch is therefore not committed under tests/faults/, because Gulrow
-Architecture, section 7.5 requires a misread on the schematic first.
+The extracted column also reads every bit right without MPP1, with a least
+split of 151.3 mV at ss, and there the fault is shown by the worst precharge
+time and the SEL_N guard at four corners. On the schematic it is shown only
+by the worst precharge time at ss. The patch is therefore not committed
+under tests/faults/, because Gulrow Architecture, section 7.5 requires a
+misread on the schematic first.
 
 7. Second method
 ================
+
+7.1 Precharge time
+------------------
 
 The worst precharge time of the bench is compared with the time that the
 pull-up's own current needs to charge one bitline from 0 V to 50 mV below
@@ -563,16 +675,30 @@ must also come within 10 mV of each other. tests/test_column.py holds the
 ratio at tt between 0.8 and 1.25, which a factor of 2 in the capacitance,
 the current or the bench's timing would break.
 
+7.2 Read-mux current
+--------------------
+
+The channel current of the bench is compared with the DC current of one
+read-mux device at the same terminal voltages. In the broken order at tt on
+the schematic, the channel current of XMPR0 peaks at 89.49 uA while a WSEL
+is on, with SEL_N0 at -0.014 V, SBL at 1.014 V and BL0 at 0.634 V.
+tests/cases/read_mux_dc.sp sets one 1 um PMOS, drawn as in the column mux, to
+those voltages and gives 89.47 uA in an operating point. The two agree within
+0.1%, because the device's channel current depends on its terminal voltages
+alone and the charging currents of its capacitance are not part of it.
+tests/test_column.py holds the ratio between 0.9 and 1.1, with the peak
+above 1 uA and no larger than the broken copy's mux_fight_ua, so a wrong device, a
+wrong vector or a factor of 2 would break it.
+
 8. Extracted run
 ================
 
-Once the three column cells were drawn, ``make column JOBS=3`` ran on the
-extracted cells at commit d382b5c, with the phases of section 2. Its table is
-given below.
+``make column JOBS=3`` ran on the extracted cells at commit 1df0d4a, with the
+phases of section 2. Its table is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 9 11 11 11 11 11 9 9 8
+   :widths: 8 7 10 10 10 10 9 9 9 9 9
 
    * - Corner
      - Errors
@@ -581,91 +707,94 @@ given below.
      - Worst resolve (ps)
      - Highest write level (V)
      - Read-mux current (uA)
-     - Read-mux charge (fC)
+     - Mux port current (uA)
+     - Mux port charge (fC)
      - Least SEL_N guard (ps)
      - Least WE guard (ps)
    * - tt
      - 0
-     - 428.6
-     - 236.4
-     - 331.0
-     - -0.0124
-     - 3.910, missed
-     - 0.487
-     - 91
-     - 380
+     - 466.0
+     - 228.9
+     - 310.9
+     - -0.0186
+     - 0.001
+     - 3.922
+     - 0.497
+     - 378
+     - 660
    * - ss
      - 0
-     - 250.8
-     - 999, missed
-     - 488.4
-     - 0.0933
-     - 2.015, missed
-     - 0.391
-     - -999, missed
-     - 380
+     - 383.4
+     - 369.9
+     - 456.5
+     - -0.0120
+     - 0.002
+     - 2.078
+     - 0.440
+     - 236
+     - 660
    * - ff
      - 0
-     - 507.4
+     - 517.6
      - 144.4
-     - 242.4
-     - -0.0116
-     - 6.455, missed
-     - 0.553
-     - 183
-     - 370
+     - 211.7
+     - -0.0119
+     - 0.001
+     - 6.456
+     - 0.559
+     - 463
+     - 650
    * - sf
      - 0
-     - 444.0
+     - 485.1
      - 207.2
-     - 313.7
-     - -0.0025
-     - 3.627, missed
-     - 0.489
-     - 119
-     - 370
+     - 282.7
+     - -0.0197
+     - 0.002
+     - 3.633
+     - 0.499
+     - 399
+     - 650
    * - fs
      - 0
-     - 407.3
-     - 260.4
-     - 348.0
-     - -0.0139
-     - 4.211, missed
-     - 0.493
-     - 67
-     - 380
+     - 444.1
+     - 250.4
+     - 337.7
+     - -0.0173
+     - 0.000
+     - 4.232
+     - 0.505
+     - 357
+     - 660
+   * - limit
+     - 0
+     - at least 100
+     - at most 570
+     - at most 720
+     - at most 0.1
+     - at most 1
+     -
+     -
+     - above 0
+     - above 0
 
-The phases found on the schematic are too short for the extracted column at
-ss. With a 1 ns precharge phase the worst precharge time is 379.9 ps, and the
-write of 1 to row 7 of column 0 in cycle 5 does not flip its cell, so the read
-of cycle 7 misreads and the write level reaches 0.1012 V. An access phase of
-0.40 ns removes both (write level 0.0733 V), and the worst resolve time is
-478.5 ps. The same rule as in section 2 therefore gives 0.57 ns, 0.60 ns and
-0.72 ns, and ``python3 -m gulrow.column --jobs 3 --param t_pch=0.57n --param
-t_acc=0.6n --param t_sense=0.72n`` meets every limit at every corner on the
-extracted cells except the read-mux current, with a least split of 390.4 mV
-and a worst precharge time of 369.9 ps at ss. The bench keeps the schematic
-phases until the design review decides which column sets them.
+Every limit is met at every corner, and every read is right. The least split
+is 383.4 mV and the worst precharge time 369.9 ps, both at ss.
 
-The read-mux current misses at every corner on the extracted cells (2.0 uA
-to 6.5 uA), and again it is not a fight. The extracted column mux couples
-each bitline to its sense node through its wiring (0.110 fF from BL0 and
-0.127 fF from BL1 to SBL, 0.171 fF from BLB0 and 0.156 fF from BLB1 to
-SBLB), so each write edge drives a current spike through the 0 V sources. The
-charge of one write cycle stays at 0.39 fC to 0.56 fC, against 21.8 fC for
-the broken order on the schematic. A peak limit of 1 uA cannot be met with this wiring, so the
-row needs either a figure that leaves out displacement current, such as the
-charge of one write cycle, or less coupling in the mux.
+The read-mux current is 0.2 nA to 2.4 nA, because the extracted bitlines
+carry the capacitance of their wiring and rise less above VDD than the
+schematic ones (at most 1.46 V at ff against 1.60 V), so the off devices hardly
+conduct. The mux port current is 2.1 uA to 6.5 uA and is not a fight. The
+extracted column mux couples each bitline to its sense node through its
+wiring (0.110 fF from BL0 and 0.127 fF from BL1 to SBL, 0.171 fF from BLB0
+and 0.156 fF from BLB1 to SBLB), so each write edge drives a current spike
+through the 0 V sources. The port charge of one write cycle stays at
+0.44 fC to 0.56 fC, against 31.9 fC for the broken order on the same cells
+at tt. A peak limit on the port current could not be met with this wiring,
+which is why the row is judged on the channel current.
 
-The fault of section 6 was also run outside the flow on the extracted
-bitcell, column mux, write driver and sense amplifier with the schematic
-precharge without MPP1, because the precharge generator draws the trio with
-MPP1 and cannot build the faulty cell. At the phases of 0.57 ns, 0.60 ns and
-0.72 ns it read every bit right at ss, tt and fs, with a least split of
-158.8 mV at ss, and only the worst precharge time (999) showed the fault.
-
-Each extracted run took 46 s to 55 s of transient time on one core with 8904
-time points.
+Each extracted run took 32 s to 36 s of transient time on one core with
+8904 time points, and the five corners took 71 s on 3 cores.
 
 9. Layout
 =========
