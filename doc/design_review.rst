@@ -205,10 +205,14 @@ The two cases are listed below with their fix and state.
      - A write driver would fight the cell's precharge through the read
        mux.
      - The column mux contract must hold both read muxes fully off from before
-       a write driver turns on until the bitlines are back at VDD. It is not
-       built yet, and the rule is recorded on the pending row
-       gulrow:r2:column_mux.
-     - open
+       a write driver turns on until the bitlines are back at VDD. The
+       column bench drives that order and prints the guard at both ends of
+       the window, and a copy of the bench with SEL_N low during the write
+       shows the fight.
+     - closed by ``make column`` (doc/column.rst, section 5): the read-mux
+       devices carry no fight current in the bench, and the broken-order
+       copy in tests/cases/ exceeds the 1 uA row, both run by
+       tests/test_column.py
 
 3. Release 2 findings
 =====================
