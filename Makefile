@@ -72,7 +72,7 @@ bitcell-mc: all
 	$(PYTHON) -m gulrow.bitcell_mc --runs $(RUNS) --seed $(SEED)
 
 sizing: all
-	$(PYTHON) -m gulrow.sizing
+	$(PYTHON) -m gulrow.sizing $(if $(PARTS),--parts $(PARTS)) $(if $(WORKERS),--workers $(WORKERS))
 
 crossings: all
 	$(PYTHON) -m gulrow.crossings $(if $(PARTS),--parts $(PARTS))

@@ -1,3 +1,3 @@
 # ==============================================================================
-# __init__.py  Sizing flow of the sense amplifier and bitcell
+# __init__.py  Sizing flow of the sense amplifier, bitcell and column
 # ==============================================================================

@@ -50,7 +50,7 @@ HEADER = ["w_um", "l_um", "wl_um2", "fits", "reason", "pelgrom_sigma_mv", "pelgr
 # Pelgrom estimate
 # ------------------------------------------------------------------------------
 
-def mismatch(path=None):
+def mismatch(path=None, names=KIT_NAMES):
     """Mismatch coefficients of the kit's low-voltage MOS model, in mV, um and fractions."""
     path = pathlib.Path(path) if path else spice.kit_root() / MISMATCH
     if not path.is_file():
@@ -61,7 +61,7 @@ def mismatch(path=None):
         if match:
             found[match[1].lower()] = match[2]
     model = {}
-    for key, (name, scale) in KIT_NAMES.items():
+    for key, (name, scale) in names.items():
         if name not in found:
             raise common.SizingError(f"{path}: no parameter {name}")
         try:
