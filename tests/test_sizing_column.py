@@ -158,7 +158,7 @@ def column_text(reads=(-131.5, 128.25), precharge=(412.0, 455.5), levels=(0.012,
                   f"precharge_ps = {precharge[index] if index < len(precharge) else 300.0}", "sel_guard_ps = 120"]
     for index in range(column_bench.WRITES):
         lines += [f"write_level_v = {levels[index] if index < len(levels) else 0.0}", "write_guard_ps = 150"]
-    return "\n".join(lines + ["errors = 0", "mux_fight_ua = 0.35", "mux_fight_fc = 0.03", "steps = 41000"]) + "\n"
+    return "\n".join(lines + ["errors = 0", "mux_fight_ua = 0.35", "mux_port_ua = 2.0", "mux_port_fc = 0.4", "steps = 41000"]) + "\n"
 
 
 @pytest.mark.parametrize("reads, precharge, levels", [
