@@ -215,11 +215,15 @@ def mux_devices(cells):
     return devices
 
 
+def named(cells):
+    """The cells with the read-mux devices named ahead of the bench's control section."""
+    return f"{cells}\n.control\nset mux_devices = ( {' '.join(mux_devices(cells))} )\n.endc\n"
+
+
 def deck(corner, cells, overrides, bench):
-    """The deck of one corner, with the read-mux devices named ahead of the bench's control section."""
+    """The deck of one corner."""
     _, (process, vdd, temp, passives) = corner
-    named = f"{cells}\n.control\nset mux_devices = ( {' '.join(mux_devices(cells))} )\n.endc\n"
-    return spice.deck(bench, named, process, {"vdd": vdd} | overrides, temp, passives=passives)
+    return spice.deck(bench, named(cells), process, {"vdd": vdd} | overrides, temp, passives=passives)
 
 
 def one(job):

@@ -338,7 +338,7 @@ def simulate_column(folder, workers):
     jobs = []
     for point, changed in sizes.items():
         name = TOML if point == TOML else f"{point[0]}_{point[1]:.3f}"
-        jobs.append((point, COLUMN_BENCH, cells(changed), COLUMN_CORNER, None, folder / "runs" / name, ()))
+        jobs.append((point, COLUMN_BENCH, column_bench.named(cells(changed)), COLUMN_CORNER, None, folder / "runs" / name, ()))
     outcomes = common.run_all(jobs, workers, LIMITS)
     found = {point: column_figures(outcomes[point], f"{folder / 'runs'} {point}") for point in sizes}
 
@@ -372,7 +372,7 @@ def simulate_together(chosen, tomls, folder, workers):
         changes = together_changes(together_sizes(chosen, tomls, kept))
         areas[kept] = pair_area(changes)
         name = "together" if kept is None else f"together_but_{kept}"
-        jobs.append((kept, COLUMN_BENCH, cells(changes), COLUMN_CORNER, None, folder / "runs" / name, ()))
+        jobs.append((kept, COLUMN_BENCH, column_bench.named(cells(changes)), COLUMN_CORNER, None, folder / "runs" / name, ()))
     found = common.run_all(jobs, workers, LIMITS)
     return {kept: column_figures(found[kept], f"{folder / 'runs'} {kept or 'together'}") | {"area": areas[kept]}
             for kept, *_ in jobs}
