@@ -796,8 +796,28 @@ which is why the row is judged on the channel current.
 Each extracted run took 32 s to 36 s of transient time on one core with
 8904 time points, and the five corners took 71 s on 3 cores.
 
-9. Layout
-=========
+9. Sizes
+========
+
+The drawn sizes are those of the parameter files: precharge pull-ups
+MPP1 and MPP2 0.3 um and equaliser MPE 0.2 um, read mux 1 um PMOS (as in the
+sense bench), write mux 0.6 um NMOS, and write driver NAND NMOS 1.0 um, NAND
+PMOS 0.5 um and inverter 0.45/0.3 um, all at L 0.13 um. With these sizes the
+extracted column at ss precharges a bitline from a write in 379.9 ps, pulls
+a bitline to 0.0954 V or less within the shortest access that flips every
+write, and leaves at least 383.4 mV of split (sections 2 and 8).
+
+``make sizing`` sweeps each group on the schematic at ss (Sizing of the
+Sense Amplifier and the Bitcell, section 10). Every group could be narrowed
+and still meet the lines of its rule, and the read mux's share of the
+offset at tt grows from 0.86 mV at 0.5 um to 1.74 mV at 1.5 um (1.27 mV at
+the drawn 1 um). The narrower sizes are kept as a proposal and are not
+drawn, because the phases of section 2 and the fault check of section 6 are
+sized on the extracted column of the drawn sizes, and a narrower pull-up
+lengthens the precharge time that sets the precharge phase.
+
+10. Layout
+==========
 
 The three column cells are drawn by their generators from their parameter
 files with the primitives alone, and each passes the kit's full DRC deck
@@ -835,8 +855,8 @@ table below gives the drawn cells and the figures of that run.
      - 5.36 fF
      - NAND NMOS 1.0 um, NAND PMOS 0.5 um, inverter 0.45/0.3 um
 
-9.1 Precharge
--------------
+10.1 Precharge
+--------------
 
 The precharge is drawn by gulrow/blocks/precharge.py with the
 precharge/equaliser trio primitive, the column strip for the frame and the
@@ -856,8 +876,8 @@ LVS.
 
 .. image:: column/precharge.png
 
-9.2 Column mux
---------------
+10.2 Column mux
+---------------
 
 The column mux is drawn by gulrow/blocks/column_mux.py with the column strip
 for the pass rows and their routing and the guard ring primitive for the tie
@@ -884,8 +904,8 @@ a short. The BLB0 riser is placed to keep the cuts further apart.
 
 .. image:: column/column_mux.png
 
-9.3 Write driver
-----------------
+10.3 Write driver
+-----------------
 
 The write driver is drawn by gulrow/blocks/write_driver.py with the column
 strip for the devices and the guard ring primitive for the tie rows. From

@@ -505,3 +505,368 @@ section 7.2, and no attempt is recorded. The two sweeps move one pair at a
 time, so combinations are not covered by this part. A grid of the pull-down
 and pull-up widths and lengths and the access width and length, run once
 outside the flow, is described with the crossings in 6T Bitcell, section 6.
+
+10. Column periphery
+====================
+
+The column part sizes the bitline precharge, the 2:1 column mux and the
+write driver of Gulrow Architecture, section 7.3, on their schematic
+netlists. Each sweep moves one group of devices from the sizes of
+gulrow/blocks/precharge.toml, column_mux.toml and write_driver.toml, and the
+devices of a group are kept alike. The sweeps are listed below with the
+figure that each one is judged on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 18 28
+
+   * - Sweep
+     - Devices
+     - W (um)
+     - Figure
+   * - precharge pair
+     - MPP1, MPP2
+     - 0.15 to 0.6
+     - precharge time at ss
+   * - equaliser
+     - MPE
+     - 0.15 to 0.4
+     - precharge time at ss
+   * - write mux
+     - MNW0, MNWB0, MNW1, MNWB1
+     - 0.15 to 0.8
+     - write level at ss
+   * - write driver NAND NMOS
+     - MNA1, MNA2, MNB1, MNB2
+     - 0.5 to 1.25
+     - write level at ss
+   * - read mux
+     - MPR0, MPRB0, MPR1, MPRB1
+     - 0.5 to 1.5
+     - split at ss, share of the offset at tt
+
+10.1 Figures and area
+---------------------
+
+Every point is one run of the column bench (benches/column.sp) at ss
+(1.08 V, 125 C) with the phases of doc/column.rst, section 2, whose pattern makes 8 reads and 12 writes on both columns
+of the pair. Each figure is the worst of the run. The precharge time is the
+longest time of a read from PCH_N falling to both bitlines within 50 mV of
+VDD and within 10 mV of each other. The split is the least split at the
+sense nodes as SEL_N rises, and the write level is the highest level to
+which a write pulls its bitline while the word line is high. The run also
+counts misreads, gives the largest read-mux current while a write mux is on
+and the longest time from the start of the sense phase to the higher output
+at 0.8 VDD (the resolve time). The bench reads the precharge time on the
+simulator's time points, so it moves in steps of about 10 ps. The read-mux
+current is the channel current of the four read-mux devices, as in the
+bench's mux_fight row.
+
+The bench's own phases are 1.5 times the needs of the extracted column at
+ss. The sweeps run on the schematic, whose needs are about half as long, so
+they run in 1.5 times the needs of the schematic column at ss (0.29 ns of
+precharge, 0.36 ns of access and 0.67 ns of sense, Column Pair, section 2)
+and keep the same margin. The toml sizes set these needs, so a sweep
+confirms or narrows the toml within phases sized for it.
+
+The area of a point is the cell width times the least height at which the
+cell's generator draws it, found with the frame raised to 10 um, as for the
+bitcell. A width that the generator refuses is recorded as not drawable,
+and a cell without a generator would be recorded as not drawn yet, never as
+a zero area. All three cells are drawn. The area of a column pair's
+periphery is that of two precharge cells, one column mux and one write
+driver.
+
+10.2 Read-mux share of the offset
+---------------------------------
+
+The sense and offset benches model the read mux with two PMOS devices whose
+width is the parameter mux_w of benches/readpath.inc. Its default of 1 um
+leaves every deck as it was, and the sense bench at tt and ss and one offset
+sample gave the same figures before and after the parameter was added. For
+each width the offset bench was run on the schematic sense amplifier at tt
+for seeds 1 to 10, once with mux_mm=0 and once with mux_mm=1. The mux's
+draws follow the cell's in instance order, so each seed keeps the cell's
+sample, and the difference of the two offsets is the shift that the mux's
+own mismatch adds. Its sigma over the 10 seeds is the mux's share of the
+offset.
+
+The share comes from the charge that each mux device leaves on its sense
+node as SEL_N rises. The estimate puts half of each device's channel charge
+on its node and spreads that charge with the kit's mismatch coefficients of
+the sg13_lv_pmos (2 nm of length, 4 nm of width and 2.2 mV um of
+threshold). The capacitances come from a single-device operating point of
+the kit model at tt with the gate at 0 V. The channel takes 0.583 fF/um and
+grows by 4.8% for 2 nm of length, the overlap is 0.528 fF/um, the junction
+0.385 fF/um and the threshold 0.44 V. The node is the 11 fF of Gulrow
+Architecture, section 3.2, plus the mux's own overlap and junction. The
+length term dominates, because the channel capacitance grows much faster
+than the drawn length. At 1 um the estimate is 1.276 mV, of which 1.254 mV
+is the length term. tests/test_sizing_column.py holds the estimate to this
+hand calculation, and to a second method within a factor of 1.5. The second
+method is the split that the mux's draws leave on the sense nodes just
+before SAE, for the same 10 seeds.
+
+The table below gives the share beside the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Read mux W (um)
+     - Share (mV)
+     - Mean shift (mV)
+     - Estimate (mV)
+     - Share / estimate
+   * - 0.5
+     - 0.864
+     - 0.254
+     - 0.679
+     - 1.27
+   * - 0.75
+     - 1.087
+     - 0.371
+     - 0.983
+     - 1.11
+   * - 1.0 (toml)
+     - 1.268
+     - 0.547
+     - 1.276
+     - 0.99
+   * - 1.25
+     - 1.508
+     - 0.683
+     - 1.559
+     - 0.97
+   * - 1.5
+     - 1.738
+     - 0.801
+     - 1.832
+     - 0.95
+
+The share grows with the width, from 0.86 mV at 0.5 um to 1.74 mV at
+1.5 um. It adds to the cell's own offset in quadrature, so at 1 um it raises
+abs(mean) + 3 sigma of a cell with the 11.15 mV sigma of section 8 by
+0.2 mV. The mean shift lies within the scatter of 10 seeds. Note that the
+offset row is judged with mux_mm=0, so the share is not part of it, but it
+is part of the offset that the array sees.
+
+.. image:: sizing/column_read_mux_offset.png
+
+10.3 Rule and points
+--------------------
+
+Each sweep takes the point of least area, then the narrowest width, among
+those that meet every line of its rule. Each line is its limit moved by 20%
+of itself: precharge time at most 456 ps (the 0.57 ns precharge phase),
+write level at most 0.08 V (0.1 V, Gulrow Architecture, section 7.3), split
+at least 120 mV (the 100 mV split row), read-mux channel current during a
+write at most 0.8 uA (the 1 uA mux_fight row), resolve time at most 576 ps
+(the 0.72 ns sense phase), no misread, and for the read mux a share of the
+offset of at most 1.94 mV, which adds 0.5 mV to abs(mean) + 3 sigma of a
+cell with the 11.15 mV sigma of section 8.
+
+The table below gives every point of one run of ``make sizing PARTS=column
+WORKERS=4`` (994 s on 4 cores), each the worst of its run on the schematic
+at ss. Every point reads every bit right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 13 11 12 12 15
+
+   * - Devices
+     - W (um)
+     - Precharge (ps)
+     - Split (mV)
+     - Write level (V)
+     - Read-mux current (uA)
+     - Area (um2)
+   * - MPP1, MPP2
+     - 0.150
+     - 255.3
+     - 406.92
+     - -0.0210
+     - 0.021
+     - 5.141, rule
+   * - MPP1, MPP2
+     - 0.200
+     - 244.7
+     - 409.15
+     - -0.0210
+     - 0.024
+     - 5.141
+   * - MPP1, MPP2
+     - 0.300
+     - 193.5
+     - 413.21
+     - -0.0208
+     - 0.032
+     - 5.477, drawn
+   * - MPP1, MPP2
+     - 0.400
+     - 152.2
+     - 416.86
+     - -0.0207
+     - 0.040
+     - 5.645
+   * - MPP1, MPP2
+     - 0.500
+     - 130.9
+     - 420.16
+     - -0.0206
+     - 0.048
+     - 5.846
+   * - MPP1, MPP2
+     - 0.600
+     - 119.7
+     - 423.12
+     - -0.0205
+     - 0.056
+     - 6.182
+   * - MPE
+     - 0.150
+     - 183.8
+     - 411.07
+     - -0.0209
+     - 0.028
+     - 5.477, rule
+   * - MPE
+     - 0.200
+     - 193.5
+     - 413.21
+     - -0.0208
+     - 0.032
+     - 5.477, drawn
+   * - MPE
+     - 0.300
+     - 193.0
+     - 417.39
+     - -0.0207
+     - 0.042
+     - 5.477
+   * - MPE
+     - 0.400
+     - 202.4
+     - 421.45
+     - -0.0205
+     - 0.054
+     - 5.813
+   * - MNW0, MNWB0, MNW1, MNWB1
+     - 0.150
+     - 163.5
+     - 410.84
+     - -0.0280
+     - 0.009
+     - not drawable
+   * - MNW0, MNWB0, MNW1, MNWB1
+     - 0.300
+     - 173.5
+     - 411.65
+     - -0.0265
+     - 0.014
+     - 27.518, rule
+   * - MNW0, MNWB0, MNW1, MNWB1
+     - 0.450
+     - 183.5
+     - 412.44
+     - -0.0233
+     - 0.021
+     - 28.022
+   * - MNW0, MNWB0, MNW1, MNWB1
+     - 0.600
+     - 193.5
+     - 413.21
+     - -0.0208
+     - 0.032
+     - 28.930, drawn
+   * - MNW0, MNWB0, MNW1, MNWB1
+     - 0.800
+     - 203.5
+     - 414.19
+     - -0.0185
+     - 0.051
+     - 30.341
+   * - MNA1, MNA2, MNB1, MNB2
+     - 0.500
+     - 193.5
+     - 413.21
+     - -0.0217
+     - 0.031
+     - 21.672, rule
+   * - MNA1, MNA2, MNB1, MNB2
+     - 0.750
+     - 193.5
+     - 413.21
+     - -0.0216
+     - 0.031
+     - 23.352
+   * - MNA1, MNA2, MNB1, MNB2
+     - 1.000
+     - 193.5
+     - 413.21
+     - -0.0208
+     - 0.032
+     - 25.032, drawn
+   * - MNA1, MNA2, MNB1, MNB2
+     - 1.250
+     - 193.5
+     - 413.21
+     - -0.0202
+     - 0.032
+     - 26.712
+   * - MPR0, MPRB0, MPR1, MPRB1
+     - 0.500
+     - 173.5
+     - 405.93
+     - -0.0215
+     - 0.025
+     - 27.317, rule
+   * - MPR0, MPRB0, MPR1, MPRB1
+     - 0.750
+     - 183.5
+     - 412.97
+     - -0.0212
+     - 0.030
+     - 27.317
+   * - MPR0, MPRB0, MPR1, MPRB1
+     - 1.000
+     - 193.5
+     - 413.21
+     - -0.0208
+     - 0.032
+     - 28.930, drawn
+   * - MPR0, MPRB0, MPR1, MPRB1
+     - 1.250
+     - 193.5
+     - 410.57
+     - -0.0205
+     - 0.032
+     - 30.072
+   * - MPR0, MPRB0, MPR1, MPRB1
+     - 1.500
+     - 203.5
+     - 406.57
+     - -0.0202
+     - 0.031
+     - 31.752
+
+The run also printed points at 0.6 um and 0.9 um of the NAND NMOS, which
+read like their neighbours and are left out of the table. The write level
+stays near 0 V at every point, because the word line falls while the write
+is still on and couples the bitline below 0 V, so the write sweeps are not
+limited by the write level at ss. With every size of the rule at once the
+column still meets every line (precharge 215.6 ps, split 395.5 mV, write
+level -0.0252 V, read-mux current 0.006 uA), in 59.14 um2 for the mux,
+driver and two precharges against the drawn 64.92 um2.
+
+The rule therefore narrows every swept group: the pull-ups to 0.15 um, the
+equaliser to 0.15 um, the write mux to 0.3 um, the NAND NMOS to 0.5 um and
+the read mux to 0.5 um. These sizes are a proposal and are not drawn. The
+phases of the cycle and the precharge fault of doc/column.rst are sized on
+the extracted column of the drawn sizes, and a narrower pull-up lengthens
+the precharge time that sets the precharge phase (255.3 ps against 193.5 ps
+on the schematic), so moving the sizes means redrawing the three cells and
+sizing the phases again on the extracted column. The figures here are those
+of the schematic at ss only.
+
+.. image:: sizing/column_read_mux_offset.png

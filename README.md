@@ -30,7 +30,7 @@ there yet.
 committed. `make clean` removes `build/`.
 
 Longer runs are kept outside CI. `make sizing` runs the sizing flow of
-the sense amplifier and the bitcell on the schematic and writes CSV files, plots and a report
+the sense amplifier, the bitcell and the column periphery on the schematic and writes CSV files, plots and a report
 under `build/sizing/` (doc/sizing.rst). `make mc RUNS=N SEED=S` runs N offset
 samples of the extracted cell, one ngspice process a core, and prints mean,
 sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
