@@ -6,7 +6,6 @@ import argparse
 import concurrent.futures
 import os
 import statistics
-import subprocess
 import sys
 
 from . import margins, mc, snm, spice
@@ -65,12 +64,7 @@ def one(seed, cells, folder):
 
 def extracted():
     """The bitcell netlist that signoff extracts from the built layout."""
-    done = subprocess.run(["signoff", "extract", "signoff/bitcell.toml", "bitcell"], cwd=mc.ROOT,
-                          capture_output=True, text=True)
-    path = mc.ROOT / "build" / "extracted" / "bitcell.spice"
-    if done.returncode != 0 or not path.is_file():
-        raise BitcellMonteCarloError(f"signoff extract failed or wrote no {path}: {(done.stdout + done.stderr).strip()[-300:]}")
-    return path.read_text()
+    return spice.extract(mc.ROOT, "signoff/bitcell.toml", "bitcell")
 
 
 def main(argv=None):

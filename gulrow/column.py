@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
@@ -18,7 +17,6 @@ from .sizing import common
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "column.sp"
 LIMITS = ROOT / "signoff" / "array8x8.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 FAILED = 999.0
 CPU = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.M)
 MUX = re.compile(r"^\.subckt\s+column_mux\s(.*?)^\.ends\b", re.M | re.S | re.I)
@@ -187,14 +185,7 @@ def schematic():
 
 def extracted():
     """The netlists that signoff extracts from the built layouts; a missing layout fails."""
-    texts = []
-    for name, configuration in CELLS:
-        done = subprocess.run(["signoff", "extract", configuration, name], cwd=ROOT, capture_output=True, text=True)
-        path = EXTRACTED / f"{name}.spice"
-        if done.returncode != 0 or not path.is_file():
-            raise ColumnError(f"signoff extract of {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
-        texts.append(path.read_text())
-    return "\n".join(texts)
+    return "\n".join(spice.extract(ROOT, configuration, name) for name, configuration in CELLS)
 
 
 def mux_devices(cells):

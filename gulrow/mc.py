@@ -7,7 +7,6 @@ import concurrent.futures
 import os
 import pathlib
 import statistics
-import subprocess
 import sys
 
 from . import spice
@@ -86,11 +85,7 @@ def pair_shift(seed, cells, folder):
 
 def extracted():
     """The netlist that signoff extracts from the built layout."""
-    subprocess.run(["signoff", "extract", "signoff/sense_amp.toml", "sense_amp"], cwd=ROOT, check=True, capture_output=True)
-    path = ROOT / "build" / "extracted" / "sense_amp.spice"
-    if not path.is_file():
-        raise MonteCarloError(f"signoff extract wrote no {path}")
-    return path.read_text()
+    return spice.extract(ROOT, "signoff/sense_amp.toml", "sense_amp")
 
 
 def main(argv=None):

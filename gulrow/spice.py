@@ -68,6 +68,15 @@ def parse(text):
     return found
 
 
+def extract(root, configuration, cell):
+    """The netlist that signoff extracts from a built layout; a failed extraction or a missing file is an error."""
+    done = subprocess.run(["signoff", "extract", configuration, cell], cwd=root, capture_output=True, text=True)
+    path = pathlib.Path(root) / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not path.is_file():
+        raise SpiceError(f"signoff extract of {cell} failed or wrote no {path}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return path.read_text()
+
+
 def run(text, folder, limit=STEPS, may_fail=()):
     """Run a deck in its own folder beside a copy of the kit's .spiceinit; the printed figures.
 

@@ -83,3 +83,8 @@ def test_latch_pair_with_drain_and_source_exchanged():
 def test_latch_pair_missing_or_doubled_fails(cells):
     with pytest.raises(mc.MonteCarloError):
         mc.latch_pair(cells)
+
+
+def test_extraction_of_an_unknown_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="signoff extract of nocell"):
+        spice.extract(tmp_path, "signoff/none.toml", "nocell")
