@@ -118,10 +118,8 @@ build/gds/bitcell.gds doc/bitcell/layout.png`` with the kit's layer colours.
 The stretch row of at most 6 um2 is missed. With a tie row at each edge and
 the kit's logic rules, the tie rows, pSD.j, the well spacings NW.d and NW.c
 and pSD.c alone take about 2.75 um of height, so 6 um2 at 3.36 um wide
-cannot be reached in this arrangement. A stretch row gates nothing, and
-signoff refuses a pending row under which nothing fails, so the miss is not
-on signoff/pending. Every run of ``signoff run signoff/bitcell.toml`` prints
-it as a note.
+cannot be reached in this arrangement. The miss stands in signoff/pending
+under the project's row gulrow:r2:bitcell_area with this figure.
 
 4. Results
 ==========
@@ -342,11 +340,11 @@ mV for the drawn cell), and its read SNM at fs fell to 190.0 mV. Giving up
 14 mV of the binding row's margin at its worst condition for two stretch
 rows at the crossings is not a good trade, so the cell is kept.
 
-signoff judges the cell only at its five locked corners and refuses a
-pending row under which nothing fails, so neither miss can stand under its
-bitcell row. Each is kept in signoff/pending under a row of its own
-(gulrow:r2:crossing_hold_snm and gulrow:r2:crossing_write_trip) whose reason
-starts with 'tool:' and gives the figure.
+signoff judges the cell at its five locked corners, where both rows are
+met, so neither miss stands under its bitcell row. Each is kept in
+signoff/pending under the project's own row (gulrow:r2:crossing_hold_snm
+and gulrow:r2:crossing_write_trip) with the crossing, its figure and the
+limit.
 
 7. Sizing
 =========

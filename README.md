@@ -61,8 +61,8 @@ cells and runs it before the tests.
 
 ## 2. Sign-off
 
-The project needs the `signoff` tool, which is installed on the machine at
-`/usr/local/bin/signoff`, together with ngspice, Magic, KLayout and Netgen.
+The project needs the `signoff` command on the PATH, together with ngspice,
+Magic, KLayout and Netgen.
 `make signoff` runs `signoff run signoff/sense_amp.toml`,
 `signoff run signoff/bitcell.toml` and `signoff run signoff/array8x8.toml`
 on what `make` has built. Only a last line of `SIGNOFF PASS` is signed off. A last line of
