@@ -7,11 +7,12 @@ Sizing of the Sense Amplifier and the Bitcell
 
 ``make sizing`` runs the sizing method of "Design of a Low Power Latch Based
 SRAM Sense Amplifier", section 3.3, on the schematic netlist of the cell, with
-one ngspice process a core and every run in a folder of its own. It has five
+one ngspice process a core and every run in a folder of its own. It has six
 parts, each a module of gulrow/sizing/, and writes CSV files, PNG plots and
 the report build/sizing/report.txt. The fifth part sizes the 6T bitcell
-(section 9). The plots below are copies of those
-written by the run, kept in doc/sizing/ as small views.
+(section 9) and the sixth the column periphery (section 10). The plots below,
+except the trio plot of section 4, are copies of those written by the run,
+kept in doc/sizing/ as small views.
 
 .. list-table::
    :header-rows: 1
@@ -19,40 +20,46 @@ written by the run, kept in doc/sizing/ as small views.
 
    * - Part
      - What it runs
-     - Time on 8 cores
+     - Time on 1 worker
    * - latch
      - DC transfer curves of the latch halves, butterfly and SNM at tt, ss
        and ff, and the noise-source loop at tt
-     - 2 s
+     - 14 s
    * - devices
      - tail NMOS length and access PMOS width, each against delay at ss,
        energy at ff and the metastable window at ss
-     - 23 s
+     - 359 s
    * - stage
-     - output PMOS, output NMOS and trio widths, against the same figures
-     - 29 s
+     - output PMOS, output NMOS, precharge pair and equaliser widths, against
+       the same figures
+     - 642 s
    * - offset_area
-     - Pelgrom estimate and a 20-sample Monte Carlo for 16 latch NMOS sizes
-     - 309 s
+     - Pelgrom estimate for 16 latch NMOS sizes and a 20-sample Monte Carlo
+       for each size that the generator draws
+     - 483 s
    * - bitcell
      - bitcell pull-down and pull-up widths, each against read SNM at fs,
        write trip at sf and drawn area
-     - 5 s (3 workers)
+     - 32 s
+   * - column
+     - precharge, column mux and write driver widths on the column bench at
+       ss, and the read-mux share of the offset at tt
+     - 2210 s
 
-Every figure in this report comes from one run of ``make sizing`` on the
-sizes of gulrow/blocks/sense_amp.toml, unless it names another command. The
-sweeps move one device (or one matched group) at a time from those sizes,
-which are marked "toml" in each plot. The metastable window is the split
-below which an offset-search trial has not resolved 1 ns after SAE
-(doc/sense_amp_offset.rst, section 4).
+Every figure in this report comes from one run of ``make sizing WORKERS=1``
+on commit 2c8d706, on the sizes of gulrow/blocks/sense_amp.toml, unless it
+names another command or run. The sweeps move one device (or one matched
+group) at a time from those sizes, which are marked "toml" in each plot.
+The metastable window is the split below which an offset-search trial has
+not resolved 1 ns after SAE (doc/sense_amp_offset.rst, section 4).
 
 2. Latch inverter
 =================
 
 With the latch NMOS at 1.5 um by 0.18 um, the latch PMOS width was swept at
-0.13 um length from 0.75 um to 6 um at tt. The width whose switching threshold
-lies nearest VDD/2 is 3.375 um (0.599 V). The drawn width is 1.0 um, with a
-threshold of 0.532 V, because the PMOS width loads both sense nodes and the
+0.13 um length from 0.45 um to 6 um at tt. The width whose switching threshold
+lies nearest VDD/2 is 3.375 um (0.599 V). The drawn width is 0.45 um, with a
+threshold of 0.487 V, because the PMOS width loads both sense nodes and the
 energy row is the tightest one.
 
 .. image:: sizing/vtc_family.png
@@ -60,26 +67,26 @@ energy row is the tightest one.
 The static noise margin of each lobe of the butterfly of the two latch
 halves is given below for both widths. The halves are alike, so the lobes
 are equal at every corner. An off-centre threshold shrinks both lobes
-together, and the drawn width gives up 15 to 17 mV (about 3.5%) of margin.
+together, and the drawn width gives up 35.8 to 38.8 mV (7 to 9%) of margin.
 
 .. list-table::
    :header-rows: 1
    :widths: 25 25 25 25
 
    * - Corner
-     - Drawn 1.0 um, each lobe (mV)
+     - Drawn 0.45 um, each lobe (mV)
      - Centred 3.375 um, each lobe (mV)
      - Supply and temperature
    * - tt
-     - 452.4
+     - 430.5
      - 467.8
      - 1.2 V, 27 C
    * - ss
-     - 404.8
+     - 382.8
      - 421.6
      - 1.08 V, 125 C
    * - ff
-     - 486.6
+     - 463.8
      - 499.6
      - 1.32 V, -40 C
 
@@ -92,18 +99,19 @@ in the other order, which swaps the lobes, to unequal lobes checked by a
 second method, and to missing and garbled curves, which must fail. The second
 simulation (benches/sizing/snm_noise.sp) closes the loop with two series
 noise sources and raises them until the latch flips. At tt with the drawn
-sizes the latch flips at 452.24 mV against an SNM of 452.41 mV, 0.17 mV
+sizes the latch flips at 430.23 mV against an SNM of 430.47 mV, 0.24 mV
 apart.
 
 3. Tail and access devices
 ==========================
 
-The tail length sets the current of the latch, so delay at ss rises by about
-6 ps and energy at ff by about 0.3 fJ for each 0.01 um above 0.13 um. The
-minimum length is kept. The access width costs about 0.24 fJ for each
-0.1 um and leaves the delay alone, while the window at ss falls from 83 uV at
-0.3 um to 6.4 uV at 1.6 um. It is the cheapest lever on the window, and
-1.2 um is taken (10.9 uV).
+The tail length sets the current of the latch, so delay at ss rises by 1 to
+3 ps and energy at ff by about 0.17 fJ for each 0.01 um above 0.13 um, and
+above 0.30 um the delay at ss is over 300 ps. The minimum length is kept. The
+access width costs about 0.24 fJ for each 0.1 um and leaves the delay alone,
+while the window at ss falls from 460.291 uV at 0.3 um to 130.649 uV at
+1.6 um. It narrows the window without costing delay, but the window no
+longer constrains the sizes (section 5), so the drawn 0.3 um is kept.
 
 .. image:: sizing/tail_l.png
 
@@ -113,16 +121,20 @@ minimum length is kept. The access width costs about 0.24 fJ for each
 ========================
 
 The output PMOS sets the delay into the 20 fF load. Narrower devices save
-about 0.6 fJ for each 0.1 um but lose 17 to 34 ps, and below 0.8 um the delay
-margin at ss after extraction (about 28 ps is added) is gone. The window has
-its minimum near 0.8 to 1.0 um, because a wider PMOS lifts the losing output
-further while both nodes fall, and a narrower one slows the winning output.
-1.0 um is kept. The output NMOS pulls the losing output back below 0.2 VDD,
-and 0.3 um halves the window against 0.15 um for 1.4 fJ. The trio costs
-1.8 fJ for each 0.1 um. A narrower trio than 0.25 um leaves the node that fell
-short of VDD when the read mux turns on again at ss (bitline_fj 1.41 fJ at
-0.2 um after extraction, doc/sense_amp_attempts.rst, section 6), so 0.25 um
-is kept.
+about 0.6 fJ for each 0.1 um but lose 11 to 34 ps, and below 0.8 um the delay
+at ss is over 300 ps on the schematic alone, before extraction adds about
+28 ps. The window has its minimum at 0.6 um (130.782 uV), because a wider
+PMOS lifts the losing output further while both nodes fall, and a narrower
+one slows the winning output. The drawn 1.05 um is kept. The output NMOS
+pulls the losing output back below 0.2 VDD, and 0.6 um narrows the window
+from 460.291 uV at 0.15 um to 261.367 uV for 2.98 fJ. The window does not
+constrain the sizes, so 0.15 um is kept. The trio is swept as two groups
+(section 5). Each 0.1 um costs about 1.0 fJ on the precharge pair (MPP1,
+MPP2) and about 0.7 fJ on the equaliser (MPE). A narrower precharge pair than
+0.25 um leaves the node that fell short of VDD when the read mux turns on
+again at ss (bitline_fj 1.41 fJ at 0.2 um after extraction,
+doc/sense_amp_attempts.rst, section 6), so 0.25 um is kept, and the
+equaliser stays at 0.15 um.
 
 .. image:: sizing/output_p_w.png
 
@@ -130,22 +142,29 @@ is kept.
 
 .. image:: sizing/trio_w.png
 
+The trio plot has no counterpart in the run of commit 2c8d706, which sweeps
+the precharge pair and the equaliser apart and writes
+build/sizing/stage/precharge_w.png and equaliser_w.png instead. The plot
+above is kept from the earlier run of ``make sizing`` committed with 46e96d4,
+on the sizes of attempt 4, so it does not show the figures of this section.
+
 5. Chosen point
 ===============
 
-The sweeps of sections 3 and 4 and their plots were made on the sizes of
-attempt 4, when a trial inside the metastable window still voided an offset
-search. That rule made the window a design figure, and attempt 4 widened the
-access device, the latch PMOS, the output NMOS and the tail switch to narrow
-it, at 4.0 fJ at ff (doc/sense_amp_attempts.rst, section 6). The offset
-search now retries such a trial one final step either side
-(doc/sense_amp_offset.rst, section 1), so the window no longer constrains
-the sizes. The sweeps were run again with ``make sizing`` on the sizes of
-attempt 4 and gave the same trades per 0.1 um as above. The cell was then
+The sweeps of sections 3 and 4 were first made on the sizes of attempt 4,
+when a trial inside the metastable window still voided an offset search.
+That rule made the window a design figure, and attempt 4 widened the access
+device, the latch PMOS, the output NMOS and the tail switch to narrow it, at
+4.0 fJ at ff (doc/sense_amp_attempts.rst, section 6). The offset search now
+retries such a trial one final step either side (doc/sense_amp_offset.rst,
+section 1), so the window no longer constrains the sizes. The cell was then
 moved to the lowest energy at ff that keeps 10 ps of delay margin at ss,
 point by point on the extracted cell (doc/sense_amp_attempts.rst, section 7,
 attempt 5). The trio sweep is now two sweeps, one for MPP1 and MPP2 and one
-for MPE, because MPE is drawn narrower than the precharge pair.
+for MPE, because MPE is drawn narrower than the precharge pair. The figures
+and plots of sections 3 and 4, except the trio plot, come from
+``make sizing WORKERS=1`` on commit 2c8d706, on the sizes of attempt 6
+(below).
 
 The sizes of attempt 5 are listed below. Layout attempt 3 then lowered the
 wiring, and attempt 6 moved the tail to 0.76 um and the output PMOS to
@@ -203,7 +222,7 @@ so the energy row stays in signoff/pending as unmet.
 ================
 
 The table below sets the energy budget of Gulrow Architecture, section 3.2
-beside the terms that the sense bench prints at ff for the sizes of attempt 4, on
+beside the terms that the sense bench prints at ff for the sizes of attempt 6, on
 the schematic (data 1, the worse of the two data values).
 
 .. list-table::
@@ -217,39 +236,42 @@ the schematic (data 1, the worse of the two data values).
    * - Output that rises (20 fF load)
      - 34.9
      - load_fj
-     - 34.82
+     - 34.81
    * - SAE, SAE_N and PRE_N gates
      - 8.7
      - pre_fj + sae_fj + saen_fj
-     - 9.44
+     - 5.37
    * - Output net, node that fell, tail node, dip and crowbar
      - 37.3
      - cell_fj - load_fj
-     - 34.70
+     - 30.14
    * - Read mux after it turns on
      - none
      - mux_fj
-     - 0.09
+     - 0.03
    * - Total
      - 80.9 (about 81)
      - energy_fj
-     - 79.04
+     - 70.36
 
-The schematic is 1.9 fJ under the hand total. Extraction adds 10.6 fJ (89.6
-against 79.0 fJ), most of it on the control pins, whose Metal3 lines cross
-the whole cell.
+The schematic is 10.5 fJ under the hand total. On the sizes and wiring of
+attempt 4, extraction added 10.6 fJ (89.6 against 79.0 fJ), most of it on the
+control pins, whose Metal3 lines then crossed the whole cell.
 
 7. Offset against area
 ======================
 
 Every latch NMOS size on a grid of W 1.0 to 1.75 um and L 0.13 to 0.28 um
-was drawn by the generator inside the frame and simulated with 20 mismatch
-samples (seeds 1 to 20) on the schematic at tt. The Pelgrom estimate follows
-the budget of Gulrow Architecture, section 3.2, with the latch PMOS at its
-drawn 1.0 um. Its width-and-length row gives 6.5 mV at the table's point
-where the plan has 2.5 mV, and no reading of the stated model reproduces
-that row, so the estimate is pessimistic by about 1.3 mV of sigma and
-tests/test_offset_area.py keeps that case as a listed miss.
+was given to the generator, and each size that it draws inside the frame was
+simulated with 20 mismatch samples (seeds 1 to 20) on the schematic at tt.
+Of the 16 sizes, the generator draws 1.5 um by 0.18 um alone, so the Monte
+Carlo has a figure for that size only. The Pelgrom estimate follows the
+budget of Gulrow Architecture, section 3.2, with the latch PMOS at its drawn
+0.45 um. At the table's point of that section (PMOS 1.0 um), its
+width-and-length row gives 6.5 mV where the plan has 2.5 mV, and no reading
+of the stated model reproduces that row, so the estimate is pessimistic by
+about 1.3 mV of sigma and tests/test_offset_area.py keeps that case as a
+listed miss.
 
 .. image:: sizing/offset_area.png
 
@@ -265,38 +287,39 @@ The table below gives the sizes around the chosen one.
      - Monte Carlo, abs(mean) + 3 sigma (mV)
    * - 1.25 by 0.18
      - 0.225
-     - 45.7
-     - 36.4
+     - 47.9
+     - refused by the generator, no figure
    * - 1.5 by 0.13
      - 0.195
-     - 51.4
-     - 39.0
+     - 53.4
+     - refused by the generator, no figure
    * - 1.5 by 0.18 (chosen)
      - 0.270
-     - 42.7
-     - 33.3
+     - 45.0
+     - 34.4
    * - 1.5 by 0.23
      - 0.345
-     - 37.5
-     - 30.2
+     - 40.2
+     - refused by the generator, no figure
    * - 1.75 by 0.18
      - 0.315
-     - 40.4
-     - 30.9
+     - 42.9
+     - refused by the generator, no figure
    * - 1.75 by 0.28
      - 0.490
-     - 32.2
-     - one of 20 searches failed, no figure
+     - 35.2
+     - refused by the generator, no figure
 
-The Monte Carlo sigma is 0.75 to 0.8 of the Pelgrom sigma at every size. A
-size that the generator draws has not been through the kit DRC unless it is
+At the chosen size the Monte Carlo sigma is 11.09 mV (mean -1.19 mV) against
+a Pelgrom sigma of 15.01 mV, so abs(mean) + 3 sigma is 34.4 mV, within the
+design target of 36 mV, where the Pelgrom estimate gives 45.0 mV. A size
+that the generator draws has not been through the kit DRC unless it is
 chosen. Two were tried after extraction and fail it: W 1.75 um (M1.b in the
 NMOS row) and L 0.20 um (off the 0.56 um placement grid, with NW.c, pSD.e,
 Act.b and Cnt.g1 errors at the ring). The generator now refuses both, because
 it accepts the latch NMOS only from 1.50 to 1.65 um wide and only 0.18 um long
 (Sense Amplifier Floorplan, section 7). A longer latch NMOS also slows the
-latch, and at L 0.28 um searches fail on the window.
-The latch NMOS therefore stays at 1.5 um by 0.18 um.
+latch. The latch NMOS therefore stays at 1.5 um by 0.18 um.
 
 8. Offset of the chosen cell
 ============================
@@ -378,8 +401,8 @@ the greater read SNM at fs and then to the narrower device, so the order of
 the points never decides. No point comes near the area row, so it does not
 enter the rule.
 
-The table below gives every point of one run of ``make sizing``. The point
-of the toml is shared by both sweeps.
+The table below gives every point of the run of ``make sizing WORKERS=1`` on
+commit 2c8d706. The point of the toml is shared by both sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -666,9 +689,9 @@ write at most 0.8 uA (the 1 uA mux_fight row), resolve time at most 576 ps
 offset of at most 1.94 mV, which adds 0.5 mV to abs(mean) + 3 sigma of a
 cell with the 11.15 mV sigma of section 8.
 
-The table below gives every point of one run of ``make sizing PARTS=column
-WORKERS=4`` (994 s on 4 cores), each the worst of its run on the schematic
-at ss. Every point reads every bit right.
+The table below gives every point of the run of ``make sizing WORKERS=1`` on
+commit 2c8d706 (2210 s for the column part on 1 worker), each the worst of
+its run on the schematic at ss. Every point reads every bit right.
 
 .. list-table::
    :header-rows: 1
