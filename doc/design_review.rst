@@ -38,12 +38,14 @@ The findings are listed below with the test or run that shows each one fixed.
        move the offset by less than 1 mV, the mux current is under 1 uA before
        the tail current reaches 1 uA, and the Monte Carlo with the mux at
        mm_ok 0 and 1 agrees within sampling noise.
-     - closed; the delay part is recorded in doc/sense_amp_bench.rst,
-       section 3 (at most 4.1 ps, mux current under 1 uA), and the offset
-       part in doc/sense_amp_offset.rst, section 5 (no sample moves by more
-       than one 0.195 mV grid step at tt and ff, and the mux at mm_ok 1 gives
-       a sigma of 10.71 against 10.52 mV); at ss, on the sizes of attempt 5,
-       no sample moves by more than 0.1 mV between 20, 50 and 100 ps edges
+     - closed; the runs were repeated on the final sizes (commit 2c8d706).
+       The delay part is recorded in doc/sense_amp_bench.rst, section 3
+       (the delay moves by at most 4.0 ps and the mux current at the SAE
+       edge is at most 614 nA), and the offset part in
+       doc/sense_amp_offset.rst, section 5 (the 3-sigma bounds of the 40
+       samples move by at most 0.08 mV between 20, 50 and 100 ps edges at
+       tt, ss and ff, and the mux at mm_ok 1 gives a sigma of 11.0 against
+       10.8 mV)
    * - DR-3
      - The energy bench let an uncounted bitline source restore the node that
        fell, and a source that held its split would fail a good cell.
@@ -100,10 +102,10 @@ The findings are listed below with the test or run that shows each one fixed.
      - The offset budget left out width and length mismatch and the scatter
        of a 40-sample sigma.
      - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
-     - open; ``make mc RUNS=1000 SEED=0`` gives 42.89 mV (mean -7.96 mV,
-       sigma 11.65 mV) with no failed search on the sizes of attempt 5,
-       over the design target of 36 mV, so gulrow:r1:mc_target stays in
-       signoff/pending (doc/sense_amp_offset.rst, section 2)
+     - open; ``make mc RUNS=1000 SEED=0`` on commit 2c8d706 gives
+       36.20 mV (mean +1.22 mV, sigma 11.66 mV) with no failed search,
+       0.20 mV over the design target of 36 mV, so gulrow:r1:mc_target
+       stays in signoff/pending (doc/sense_amp_offset.rst, section 2)
    * - DR-10
      - Energy counted the whole dissipation of the bench inverters that drive
        the control pins.
@@ -158,7 +160,8 @@ The findings are listed below with the test or run that shows each one fixed.
        ``make mc RUNS=1000`` prints no 999.
      - closed by tests/test_offset_bench.py::test_weak_cell_prints_999 and
        test_crossing_inside_the_window_is_found, and by ``make mc RUNS=1000
-       SEED=0`` on the sizes of attempt 5, which has no search at 999
+       SEED=0`` on the sizes of attempt 5 and again on commit 2c8d706,
+       neither of which has a search at 999
    * - DR-17
      - The energy budget had no wiring term, and the first extracted cell
        held 11.2 fF of wiring, which cost 20 fJ at ff.

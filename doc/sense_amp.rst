@@ -157,9 +157,10 @@ primitive's accepted size range in its section 7.
 
 The table below gives every row of the specification with its limit, the
 worst figure over the five corners and its margin. The figures come from a
-whole run of ``signoff run signoff/sense_amp.toml`` on the extracted cell of
-the sizes of section 4, made in a copy of the project before the fault
-patches were renewed for these sizes.
+whole run of ``signoff run signoff/sense_amp.toml`` on commit 2c8d706 of
+main, in a clone of the project, on the extracted cell of the sizes of
+section 4. The run ended with SIGNOFF PASS; its planted faults were caught
+as configured.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +188,8 @@ patches were renewed for these sizes.
      - met
    * - static current at 27 C
      - 50 nA
-     - 3.35 nA (ff)
-     - 46.6 nA
+     - 3.14 nA (ff)
+     - 46.9 nA
      - met
    * - supply step
      - 10 mV
@@ -246,9 +247,11 @@ data values at each corner from the same run, and both supply-step shifts
      - -0.20, +0.00
 
 The planted faults that act on the figures are described in
-doc/sense_amp_offset.rst, section 6. The 1000-sample Monte Carlo of
-doc/sense_amp_offset.rst, section 2 was run on the sizes of attempt 5, and
-the crossings of doc/sense_amp_crossings.rst on the sizes of section 4.
+doc/sense_amp_offset.rst, section 6. ``make mc RUNS=1000 SEED=0`` on commit
+2c8d706 gives 36.20 mV (mean +1.22 mV, sigma 11.66 mV) against the design
+target of 36 mV with at most 3 mV of mean (doc/sense_amp_offset.rst,
+section 2), so gulrow:r1:mc_target stays in signoff/pending. The crossings
+of doc/sense_amp_crossings.rst were run on the sizes of section 4.
 
 7. Comparison with a differential amplifier
 ===========================================
@@ -351,7 +354,7 @@ stays in signoff/pending with its reason.
    * - Item
      - Reason
    * - design target of 36 mV offset
-     - Not a row. ``make mc RUNS=1000 SEED=0`` gives 42.89 mV with a mean
-       of -7.96 mV and no failed search, which comes mostly from the
-       unequal extracted coupling of BL and BLB (pending row
+     - Not a row. ``make mc RUNS=1000 SEED=0`` on commit 2c8d706 gives
+       36.20 mV with a mean of +1.22 mV and no failed search; the mean
+       comes from the unequal extracted coupling of BL and BLB (pending row
        gulrow:r1:mc_target).

@@ -72,9 +72,9 @@ ones of Gulrow Architecture, section 3.4, with the windows below.
 2. Results after extraction
 ===========================
 
-The figures below come from the CI run of ``signoff run
-signoff/sense_amp.toml`` on the extracted cell (Magic, capacitance only),
-with the sizes chosen by the sizing flow (doc/sizing.rst, section 5). The
+The figures below come from a whole run of ``signoff run
+signoff/sense_amp.toml`` on the extracted cell (Magic, capacitance only) of
+commit 2c8d706, with the sizes of doc/sense_amp_attempts.rst, section 9. The
 table gives the worst of the two data values at each corner, and static
 current at 27 C.
 
@@ -87,37 +87,34 @@ current at 27 C.
      - energy_fj (limit 80)
      - static_na at 27 C (limit 50)
    * - tt
-     - 171.5
-     - 73.0
-     - 0.46
+     - 172.6
+     - 64.9
+     - 0.41
    * - ss
-     - 281.5
-     - 58.8
+     - 285.8
+     - 52.4
      - 0.04
    * - ff
-     - 111.4
-     - 89.6
-     - 3.56
+     - 112.0
+     - 79.7
+     - 3.14
    * - sf
-     - 168.0
-     - 72.9
-     - 0.57
+     - 171.5
+     - 64.8
+     - 0.44
    * - fs
-     - 175.8
-     - 73.1
-     - 0.76
+     - 174.7
+     - 65.0
+     - 0.73
 
-Delay and static current are met at every corner. Energy is not met at ff,
-where it is 89.6 fJ against 80 fJ, and stays open in signoff/pending. The
-attempts made are recorded in doc/sense_amp_attempts.rst, whose attempt 3
-reached 85.6 fJ with sizes that left too wide a metastable window. With the
-chosen sizes ``signoff sim signoff/sense_amp.toml sense`` gives bitline_fj of
-0.97 fJ at ss and -0.77 fJ at ff. The two data values differ by 6 to 7 ps in
-delay, which comes from the unequal coupling of BL and BLB after extraction
-(doc/sense_amp_layout.rst, section 5).
+Delay, energy and static current are met at every corner. On the same
+commit ``signoff sim signoff/sense_amp.toml sense`` gives bitline_fj of
+0.70 to 0.72 fJ at ss and -0.60 fJ at ff. The two data values differ by
+1 to 3 ps in delay, which comes from the unequal coupling of BL and BLB
+after extraction (doc/sense_amp_layout.rst, section 5).
 
-The runs of section 3 were made on the sizes of attempt 3 and were not
-repeated on the chosen sizes.
+The runs of section 3 for DR-1, DR-2, DR-3, DR-10 and DR-15 were repeated on
+commit 2c8d706; DR-14 comes from the same whole run.
 
 3. Runs for the review findings
 ===============================
@@ -136,34 +133,38 @@ its command. The figures are for the extracted cell unless the command says
    * - DR-1
      - ``signoff sim signoff/sense_amp.toml sense --corner tt --schematic``
        and ``--corner ss --schematic``
-     - Two delays at each corner and no failed measure: 156.6 ps at tt and
-       253.4 ps at ss (the schematic is symmetric, so both values are
-       equal). The fault tail_shrunk (tail 0.6 um) fails spec:delay with
-       332.7 ps at ss in the CI run.
+     - Two delays at each corner and no failed measure: 160.1 ps at tt and
+       260.8 ps at ss on commit 2c8d706 (the schematic is symmetric, so both
+       values are equal). The fault tail_shrunk (tail 0.6 um) fails
+       spec:delay in the CI run.
    * - DR-2 (delay)
      - ``signoff sim signoff/sense_amp.toml sense --corner C --at e_sae=E``
        for C in tt, ss, ff and E in 20p, 50p, 100p
-     - Delay moves by at most 4.1 ps (tt 174.3, 174.4, 177.4; ss 287.3,
-       287.3, 288.1; ff 111.9, 113.1, 116.0). The mux current when SAE
-       starts to rise is 522, 278 and 97 nA at tt, under 1 uA at every
-       corner and edge, so the mux is off before the tail turns on. The
-       offset part of DR-2 comes with the offset bench.
+     - On the final sizes (commit 2c8d706) the delay moves by at most
+       4.0 ps (tt 172.4, 172.6, 175.8; ss 285.8, 285.8, 287.0; ff 110.7,
+       112.0, 114.7 ps for 20, 50 and 100 ps edges). The mux current when
+       SAE starts to rise is 528, 14 and 96 nA at tt, 447, 11 and 85 nA at
+       ss and 614, 16 and 104 nA at ff, under 1 uA at every corner and edge,
+       so the mux is off before the tail turns on. The offset part of DR-2
+       comes with the offset bench.
    * - DR-3
      - ``signoff sim signoff/sense_amp.toml sense --corner ff`` with
        ``--at t_precharge=1n`` and ``--at t_precharge=2n``
-     - bitline_fj is -0.74 fJ at ff. Energy is 85.51 fJ with 1 ns and
-       85.65 fJ with 2 ns of precharge, 0.14 fJ apart. load_fj is 34.81 fJ
-       against 20 fF x 1.32 V x 1.32 V = 34.8 fJ by hand.
+     - On commit 2c8d706 bitline_fj is -0.60 fJ at ff. Energy is 79.65 fJ
+       with 1 ns and 79.77 fJ with 2 ns of precharge, 0.12 fJ apart.
+       load_fj is 34.81 fJ against 20 fF x 1.32 V x 1.32 V = 34.8 fJ by
+       hand.
    * - DR-10
      - tests/test_sense_bench.py::test_energy_of_known_capacitors and
        ``signoff sim signoff/sense_amp.toml sense --corner ff --at t_on=3.75n``
      - The bench returns C VDD squared for 10 fF on PRE_N and V squared over
        R times the cycle for 1 Mohm across the supply, within 0.05 fJ. With
-       the mux reconnected before PRE_N falls, bitline_fj rises to 18.1 fJ.
+       the mux reconnected before PRE_N falls, bitline_fj rises to 16.5 fJ
+       on commit 2c8d706.
    * - DR-14
      - ``signoff run signoff/sense_amp.toml`` and
        tests/test_sense_bench.py::test_glitch_stays_low_at_ss
-     - glitch_v at ss is 2.8 mV at most, far below 0.5 VDD, for both data
+     - glitch_v at ss is 2.5 mV at most on commit 2c8d706, far below 0.5 VDD, for both data
        values. The bench prints 999 when both outputs rise
        (test_both_outputs_high_read_as_failed). The copy without the
        winning node's latch PMOS does not fail, see section 4.
@@ -173,7 +174,8 @@ its command. The figures are for the extracted cell unless the command says
      - The bench returns 2 C VDD squared for 10 fF between PRE_N and SAE
        and for 10 fF from each of SAE and SAE_N to VSS. With the mux on
        0.1 ns after PRE_N falls, before the trio has restored the node,
-       energy is 84.9 fJ against 85.6 fJ, 0.65 fJ apart.
+       energy is 79.12 fJ against 79.69 fJ on commit 2c8d706, 0.57 fJ
+       apart.
 
 4. Listed miss
 ==============

@@ -71,11 +71,13 @@ order, the cell keeps its sample when the mux's own mismatch is switched on
 ==========================
 
 The offset row is judged on 40 mismatch samples of the extracted cell at tt.
-The table below gives the figures of the cell with the sizes of attempt 5
-(doc/sense_amp_attempts.rst, section 7), from a whole run of
-``signoff run signoff/sense_amp.toml`` in a copy of the project and from
-``make mc RUNS=1000 SEED=0`` on the same cell, which draws its seeds through
-the project's own runner and summary (gulrow/mc.py).
+The table below gives the figures of the cell that commit 2c8d706 carries
+(the sizes of doc/sense_amp_attempts.rst, section 9, on the routes of
+layout 3), from a whole run of ``signoff run signoff/sense_amp.toml`` on that
+commit in a clone of the project and from ``make mc RUNS=1000 SEED=0`` on the
+same commit, which draws its seeds through the project's own runner and
+summary (gulrow/mc.py). The 1000-run figures of the sizes of attempt 5 are
+given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -85,26 +87,33 @@ the project's own runner and summary (gulrow/mc.py).
      - Mean (mV)
      - Sigma (mV)
      - abs(mean) + 3 sigma (mV)
-   * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt
-     - -4.96
-     - 10.78
-     - 37.29
-   * - ``make mc RUNS=1000 SEED=0``
+   * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt, commit
+       2c8d706
+     - +4.24
+     - 10.80
+     - 36.65
+   * - ``make mc RUNS=1000 SEED=0``, commit 2c8d706
+     - +1.222
+     - 11.660
+     - 36.203
+   * - ``make mc RUNS=1000 SEED=0``, sizes of attempt 5
      - -7.955
      - 11.645
      - 42.891
 
-The row is met against its limit of 50 mV. The 1000-sample run holds no
-failed search, so the repaired search of section 1 has closed DR-16 on this
-cell. It shows that the design target of Gulrow Architecture, section 3.2
-(36 mV with at most 3 mV of mean) is not met, by 6.9 mV in the figure and
-5.0 mV in the mean, so the row gulrow:r1:mc_target stays in signoff/pending
-with this figure. The mean comes from the unequal coupling of BL and BLB to
-TAIL_N and SAE_N after extraction (doc/sense_amp_layout.rst, section 5),
-because the schematic alone has a nominal offset under 0.5 mV
-(tests/test_offset_bench.py::test_nominal_offset_is_small). The narrower
-latch PMOS of attempt 5 (0.45 um against 1.0 um) raised the sigma from
-11.15 mV on the sizes of attempt 4 to 11.65 mV.
+The row is met against its limit of 50 mV, and the 1000-sample run holds no
+failed search. The mean is within the 3 mV of the design target of Gulrow
+Architecture, section 3.2, but the figure misses its 36 mV by 0.20 mV, so
+the row gulrow:r1:mc_target stays in signoff/pending with this figure. The
+mean comes from the unequal coupling of BL and BLB to TAIL_N and SAE_N after
+extraction (doc/sense_amp_layout.rst, section 5), because the schematic
+alone has a nominal offset under 0.5 mV
+(tests/test_offset_bench.py::test_nominal_offset_is_small). On this cell the
+TAIL_N and SAE_N imbalances nearly cancel: the offset bench at tt without
+mismatch gives +1.82 mV on the same extraction, and the 1000-run mean lies
+0.60 mV below it. The 40-sample mean of the sign-off run, +4.24 mV, is a
+draw of 40 from the same spread, whose mean has a standard error of about
+1.8 mV.
 
 ``make mc`` also prints the spread of the threshold shift of MN1 against MN2
 (delvto of the kit's inner device), drawn in the same samples. It is
@@ -115,10 +124,9 @@ taken while both nodes are still near VDD and the tail has only just turned
 on, so the NMOS pair works at a small overdrive, where its current-factor
 mismatch counts little, and the latch PMOS devices are still off.
 
-A search now costs 13 to 15 transients of 2.7 ns. ``make mc RUNS=1000
-SEED=0`` took 85 minutes with 5 workers on a machine shared with other
-runs, and 351 core minutes in all, about 1.6 core seconds a transient
-including the threshold probes.
+A search costs 13 to 15 transients of 2.7 ns. ``make mc RUNS=1000 SEED=0``
+on commit 2c8d706 took 77 minutes with 4 workers on a machine shared
+with other runs.
 
 3. Supply step
 ==============
@@ -230,9 +238,8 @@ towards the lowest energy (doc/sense_amp_attempts.rst, section 7).
 
 The runs below show the state of the findings of doc/design_review.rst that
 concern these benches. Each names its command, and the figures are for the
-extracted cell unless the command says otherwise. The DR-2 runs at tt and ff
-and the mux run were made on the sizes of attempt 3 and were not repeated;
-the DR-2 run at ss was made on the sizes of attempt 5.
+extracted cell unless the command says otherwise. The DR-2 runs and the mux
+run were repeated on commit 2c8d706, the cell that main carries.
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +250,17 @@ the DR-2 run at ss was made on the sizes of attempt 5.
      - Result
    * - DR-2 (offset)
      - ``signoff sim signoff/sense_amp.toml offset --corner C --at e_sae=E``
-       for C in tt, ff and ss and E in 20p, 50p and 100p (40 samples each)
-     - At tt the 3-sigma bounds were -36.29 and 26.85 mV with both 20 ps and
-       50 ps edges, the same to every digit. At ff the bounds agreed to every
-       digit at 20 and 50 ps, and at 100 ps the highest sample moved by one
-       grid step. At ss, on the sizes of attempt 5 with the repaired search,
-       the bounds are -37.06 and 28.22 mV (20 ps), -37.06 and 28.21 mV
-       (50 ps) and -37.10 and 28.25 mV (100 ps). No sample moves by more than
-       0.1 mV against the 50 ps edge and no search prints 999.
+       for C in tt, ff and ss and E in 20p, 50p and 100p (40 samples each),
+       commit 2c8d706
+     - The 3-sigma bounds are -28.13 and 36.61 mV (20 ps), -28.17 and
+       36.65 mV (50 ps) and -28.21 and 36.65 mV (100 ps) at tt; -28.52 and
+       36.61 mV, -28.53 and 36.60 mV, and -28.56 and 36.60 mV at ff; and
+       -28.42 and 37.06 mV with every edge at ss. No bound moves by more
+       than 0.08 mV between the edges and no search prints 999.
    * - DR-2 (mux)
-     - ``signoff sim signoff/sense_amp.toml offset --corner tt --at mux_mm=1``
-     - Sigma 10.71 mV against 10.52 mV on the same cell samples, within
+     - ``signoff sim signoff/sense_amp.toml offset --corner tt --at mux_mm=1``,
+       commit 2c8d706
+     - Sigma 10.99 mV against 10.80 mV on the same cell samples, within
        the sampling scatter of a 40-sample sigma (about 11%). See the table
        below.
    * - DR-6, DR-12
@@ -264,10 +271,10 @@ the DR-2 run at ss was made on the sizes of attempt 5.
        exchanged both shifts print 999 at all five corners, so signoff counts
        the fault as caught.
    * - DR-9
-     - ``make mc RUNS=1000 SEED=0``
-     - 42.89 mV (mean -7.96 mV, sigma 11.65 mV) on the sizes of attempt 5, over
-       the design target of 36 mV, so DR-9 stays open and
-       gulrow:r1:mc_target stays pending
+     - ``make mc RUNS=1000 SEED=0``, commit 2c8d706
+     - 36.20 mV (mean +1.22 mV, sigma 11.66 mV), 0.20 mV over the design
+       target of 36 mV with the mean within 3 mV, so DR-9 stays open and
+       gulrow:r1:mc_target stays pending (section 2)
    * - DR-11
      - tests/test_offset_bench.py::test_sample_is_kept_across_trials
      - For one sample the decision at nine splits 1 mV apart around its
@@ -281,8 +288,8 @@ the DR-2 run at ss was made on the sizes of attempt 5.
        test_crossing_inside_the_window_is_found, and ``make mc RUNS=1000
        SEED=0``
      - The weak cell prints 999, the crossing put inside the window of a
-       1 ns decision is found within one grid step, and ``make mc RUNS=1000 SEED=0`` on the sizes of attempt 5 has no
-       search at 999
+       1 ns decision is found within one grid step, and ``make mc RUNS=1000
+       SEED=0`` on commit 2c8d706 has no search at 999
 
 The run with the read mux's mismatch switched on draws the same cell samples
 (section 1), so the two rows below differ only by the mux.
@@ -291,18 +298,18 @@ The run with the read mux's mismatch switched on draws the same cell samples
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Run at tt, 40 samples, sizes of attempt 3
+   * - Run at tt, 40 samples, commit 2c8d706
      - 3-sigma bounds (mV)
      - Sigma (mV)
    * - mux with mm_ok 0
-     - -36.29 to 26.85
-     - 10.52
+     - -28.17 to 36.65
+     - 10.80
    * - mux with mm_ok 1
-     - -36.96 to 27.27
-     - 10.71
+     - -28.88 to 37.04
+     - 10.99
 
-The mux's own mismatch adds about 2 mV in quadrature (10.71 squared less
-10.52 squared), through the unequal charge that the two mux devices release
+The mux's own mismatch adds about 2 mV in quadrature (10.99 squared less
+10.80 squared), through the unequal charge that the two mux devices release
 onto BL and BLB as they turn off. This belongs to the Release 2 column mux,
 whose devices will carry mm_ok=1 in the array.
 

@@ -140,13 +140,9 @@ equaliser stays at 0.15 um.
 
 .. image:: sizing/output_n_w.png
 
-.. image:: sizing/trio_w.png
+.. image:: sizing/precharge_w.png
 
-The trio plot has no counterpart in the run of commit 2c8d706, which sweeps
-the precharge pair and the equaliser apart and writes
-build/sizing/stage/precharge_w.png and equaliser_w.png instead. The plot
-above is kept from the earlier run of ``make sizing`` committed with 46e96d4,
-on the sizes of attempt 4, so it does not show the figures of this section.
+.. image:: sizing/equaliser_w.png
 
 5. Chosen point
 ===============
