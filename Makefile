@@ -14,7 +14,7 @@ ifeq ($(PYTHON),$(VENV)/bin/python)
 SETUP = $(VENV)/installed
 endif
 
-.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare compare-bitcell column clean
+.PHONY: all setup netlist test check-structure signoff sizes mc bitcell-mc sizing crossings compare compare-bitcell column coupling clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -85,6 +85,9 @@ compare-bitcell: all
 
 column: all
 	$(PYTHON) -m gulrow.column --jobs $(JOBS) $(if $(SCHEMATIC),--schematic)
+
+coupling: all
+	$(PYTHON) -m gulrow.coupling
 
 clean:
 	rm -rf build

@@ -49,7 +49,9 @@ benches on the bitcell and on the same circuit at the kit cell's sizes
 pattern on a column pair of the extracted cells at the five corners, one
 ngspice process a core, and prints errors, split, precharge time, write
 level and read-mux current for each; `SCHEMATIC=1` runs the committed
-netlists instead (doc/column.rst). `make sizes` builds the sense amplifier at
+netlists instead (doc/column.rst).
+`make coupling` prints the coupling of each latch net to BL and BLB in the extracted cell and the charge that the firing edge couples into each at tt, and fails when a difference is past its limit.
+`make sizes` builds the sense amplifier at
 both ends and the middle of every accepted device range, each under
 `build/sizes/`, and passes only if DRC and LVS pass on all of them (Sense
 Amplifier Floorplan, section 7).
