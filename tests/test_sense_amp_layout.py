@@ -112,3 +112,55 @@ def test_latch_sizes_the_kit_drc_rejects_are_refused(fresh, key, value, words):
     with pytest.raises(ValueError, match=f"diff_pair: MN1 {key} = .* accepted range, which is {words}"):
         sense_amp.build_design(fresh)
 
+
+
+# ------------------------------------------------------------------------------
+# Balanced crossing (doc/sense_amp_layout.rst, section 5)
+# ------------------------------------------------------------------------------
+
+def boxes(params, layer, net):
+    sketch, _ = sense_amp.build_sketch(params)
+    return [tuple(value / 1000 for value in rect.xy.flatten()) for rect in sketch.rects
+            if rect.layer[0] == layer and rect.netname == net]
+
+
+def test_tail_bar_on_metal3_from_the_centre_to_its_reach(params):
+    plan = params["floorplan"]
+    centre = params["cell"]["columns"] * params["cell"]["column_pitch"] / 2
+    upper = boxes(params, plan["tail_upper"], "TAIL_N")
+    assert max(x1 for x0, y0, x1, y1 in upper) == pytest.approx(centre + plan["tail_reach"] + 0.1)
+    assert min(x0 for x0, y0, x1, y1 in upper) > centre - 0.3
+
+
+@pytest.mark.parametrize("reach, words", [(0.80, "centre tap pad")])
+def test_tail_reach_onto_the_centre_pad_is_refused(fresh, reach, words):
+    fresh["floorplan"]["tail_reach"] = reach
+    with pytest.raises(ValueError, match=words):
+        sense_amp.build_design(fresh)
+
+
+def test_tail_reach_past_the_right_tap_runs_on_to_it(fresh):
+    """A reach whose drop would crowd the right tap pad runs the upper bar on to the right tap."""
+    fresh["floorplan"]["tail_reach"] = 1.30
+    upper = boxes(fresh, fresh["floorplan"]["tail_upper"], "TAIL_N")
+    lower = boxes(fresh, fresh["floorplan"]["tail_metal"], "TAIL_N")
+    right = max(x1 for x0, y0, x1, y1 in upper)
+    assert right == pytest.approx(max(x1 for x0, y0, x1, y1 in lower), abs=0.3)
+    sense_amp.build_design(fresh)
+
+
+def test_balance_plate_on_bl_only(params):
+    plan = params["floorplan"]
+    on_bl = [b for b in boxes(params, "Metal3", "BL") if b[3] - b[1] == pytest.approx(0.29) and b[2] - b[0] == pytest.approx(0.5)]
+    on_blb = [b for b in boxes(params, "Metal3", "BLB") if b[3] - b[1] == pytest.approx(0.29) and b[2] - b[0] == pytest.approx(0.5)]
+    assert len(on_bl) == 1 and on_blb == []
+    x0, y0, x1, y1 = on_bl[0]
+    assert (y0 + y1) / 2 == pytest.approx(plan["nmos_y"] + plan["balance_y"])
+    assert x1 < params["cell"]["column_pitch"]
+
+
+@pytest.mark.parametrize("height", [0.5, 2.5])
+def test_balance_plate_off_the_output_drop_is_refused(fresh, height):
+    fresh["floorplan"]["balance_y"] = height
+    with pytest.raises(ValueError, match="balance_y"):
+        sense_amp.build_design(fresh)

@@ -126,8 +126,9 @@ def build_sketch(params, kit="ihp-sg13g2"):
 
     lines = plan["control_metal"]
     diff_pair.route_dummies(half, nmos, ring)
-    diff_pair.route_tail(sketch, nmos, tail_track, plan["tail_metal"])
+    diff_pair.route_tail(sketch, nmos, tail_track, plan["tail_metal"], plan["tail_upper"], plan["tail_reach"])
     diff_pair.route_cross(sketch, nmos, low_track)
+    column_strip.route_balance(sketch, nmos, low_track, bottom + plan["balance_y"])
     tail_switch.route(sketch, nmos, width, lines["SAE"])
     column_strip.route_outputs(half, nmos, pmos, low_track)
     column_strip.route_supplies(half, nmos, pmos, ring, plan["source_jog"])

@@ -76,6 +76,22 @@ def route_outputs(half, nmos, pmos, track):
     stack(half, drain["x"], track, "Metal1", "Metal2", "BL")
 
 
+def route_balance(sketch, nmos, track, y):
+    """A Metal3 plate on BL on the drop from the left output gate head to the track, at height y.
+
+    The BLB link of the cross-couple runs on Metal3 (diff_pair.route_cross)
+    and so couples more to the Metal3 SAE_N line above it and to the
+    substrate than the Metal2 BL link. This plate, the smallest that meets
+    the Metal3 area rule, gives BL the same share, away from BLB and SAE.
+    """
+    gate = nmos["gates"][0]
+    if not track - 1e-9 <= y <= sum(gate["head"]) / 2 + 1e-9:
+        raise ValueError(f"column_strip: balance_y puts the plate at {y:.3f} um, off the output gate drop")
+    x = gate["head_x"]
+    via(sketch, "Metal2", x, y, "BL", across=r.Mn_a)
+    sketch.box("Metal3", x - PAD / 2, y - PAD / 2, x - PAD / 2 + LONG, y + PAD / 2, "BL")
+
+
 def route_supplies(half, nmos, pmos, ring, jog):
     """Left half: source straps to the rails, the NMOS one moved out by jog to clear the tail head."""
     vss = nmos["diffusions"][1]

@@ -72,8 +72,8 @@ on what `make` has built. Only a last line of `SIGNOFF PASS` is signed off. A la
 `signoff/pending`, which holds the items that are still open, one row each
 with its reason.
 
-`.ci/run` is the CI job. It installs what it uses, runs `make test` and
-`make`, then runs `signoff run signoff/sense_amp.toml`,
+`.ci/run` is the CI job. It installs what it uses, runs `make test`,
+`make` and `make coupling`, then runs `signoff run signoff/sense_amp.toml`,
 `signoff run signoff/bitcell.toml` and `signoff run signoff/array8x8.toml`
 on the result, fails when any of them fails,
 and prints `signoff/pending`.
