@@ -169,7 +169,8 @@ The findings are listed below with the test or run that shows each one fixed.
        extraction.
      - closed by layout attempts 1 to 3 and attempt 6 of
        doc/sense_amp_attempts.rst, sections 8 and 9: 10.51 fF of wiring
-       and 79.69 fJ at ff; the 6 fF wiring budget is not reached, because
+       and 79.69 fJ at ff (10.70 fF and 79.85 fJ on the balanced routes of
+       layout 7, section 10); the 6 fF wiring budget is not reached, because
        poly and Metal1 inside the devices' own surroundings hold 7.6 fF
 
 2. Second reading of the plan

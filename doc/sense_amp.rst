@@ -96,7 +96,8 @@ fight the driver through the mux.
 
 The sizes below are those of attempt 6 (doc/sense_amp_attempts.rst,
 section 9), the lowest energy at ff found on the routes of layout 3 with the
-delay at ss within 290 ps.
+delay at ss within 290 ps. The cell now carries them on the balanced routes
+of layout 7 (section 10 there).
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +147,8 @@ The view below is written by ``python3 -m gulrow.views.layout
 build/gds/sense_amp.gds doc/sense_amp/layout.png`` with the kit's layer
 colours. The NMOS row sits at the bottom in the substrate ring, the PMOS row
 and the trio in the n-well at the top. SAE and PRE_N cross the cell on
-Metal4 and SAE_N on Metal3, and the TAIL_N bar lies on Metal2. The floorplan
+Metal4 and SAE_N on Metal3, and the TAIL_N bar lies on Metal2 with a Metal3
+part right of the centre tap. The floorplan
 and the wiring are described in doc/sense_amp_layout.rst, and each
 primitive's accepted size range in its section 7.
 
@@ -157,10 +159,12 @@ primitive's accepted size range in its section 7.
 
 The table below gives every row of the specification with its limit, the
 worst figure over the five corners and its margin. The figures come from a
-whole run of ``signoff run signoff/sense_amp.toml`` on commit 2c8d706 of
-main, in a clone of the project, on the extracted cell of the sizes of
-section 4. The run ended with SIGNOFF PASS; its planted faults were caught
-as configured.
+whole run of ``signoff run signoff/sense_amp.toml`` on the sources of commit
+6125608, in a clone of the project, on the extracted cell of the sizes of
+section 4 and the routes of layout 7 (doc/sense_amp_attempts.rst,
+section 10). The run ended with SIGNOFF PASS; its planted faults were
+caught as configured. The run on commit 2c8d706, before the routes
+changed, gave 36.65 mV, 285.8 ps and 79.69 fJ on the first three rows.
 
 .. list-table::
    :header-rows: 1
@@ -173,18 +177,18 @@ as configured.
      - State
    * - offset, abs(mean) + 3 sigma of 40 samples
      - 50 mV
-     - 36.65 mV (tt)
-     - 13.3 mV
+     - 35.14 mV (tt)
+     - 14.9 mV
      - met
    * - delay
      - 300 ps
-     - 285.8 ps (ss)
-     - 14.2 ps
+     - 286.7 ps (ss)
+     - 13.3 ps
      - met
    * - energy
      - 80 fJ
-     - 79.69 fJ (ff)
-     - 0.31 fJ
+     - 79.85 fJ (ff)
+     - 0.15 fJ
      - met
    * - static current at 27 C
      - 50 nA
@@ -221,28 +225,28 @@ data values at each corner from the same run, and both supply-step shifts
      - Static at 27 C (nA)
      - Supply-step shifts (mV)
    * - tt
-     - 172.6
-     - 64.9
+     - 173.0
+     - 65.1
      - 0.41
-     - -0.20, +0.20
+     - -0.20, +0.00
    * - ss
-     - 285.8
-     - 52.4
+     - 286.7
+     - 52.5
      - 0.04
-     - -0.20, +0.10
+     - -0.20, +0.00
    * - ff
-     - 112.0
-     - 79.7
+     - 112.3
+     - 79.8
      - 3.14
-     - -0.20, +0.20
+     - -0.20, +0.00
    * - sf
-     - 171.5
-     - 64.8
+     - 172.0
+     - 64.9
      - 0.44
-     - +0.00, +0.20
+     - +0.00, +0.00
    * - fs
-     - 174.7
-     - 65.0
+     - 175.2
+     - 65.2
      - 0.73
      - -0.20, +0.00
 

@@ -529,3 +529,205 @@ the project, passed DRC, LVS, area and pitch and gave an offset of 36.65 mV
 0.20 mV, a static current of at most 3.35 nA at 27 C, and 79.69 fJ at ff, so
 every row of the specification is met. The margin on the energy row is
 0.31 fJ.
+
+10. Layout attempts on the coupling balance
+===========================================
+
+The routes of layout 3 leave BL and BLB with unequal coupling to the nets
+that swing when the latch fires (doc/sense_amp_layout.rst, section 5), and
+that imbalance sets the mean offset. ``make coupling`` prints, for each latch
+net, the coupling to BL and to BLB in the extracted cell and the charge that
+the net's swing couples into each node, and holds the largest difference
+under 0.02 fF and the summed charge difference under 0.02 fC. Four layout
+attempts were made on the sizes of section 9. Each was built in a copy of
+the project, checked with ``signoff run signoff/sense_amp.toml --only
+drc,lvs``, extracted with ``signoff extract signoff/sense_amp.toml
+sense_amp`` and read by ``make coupling``; layouts 5 to 7 were then run with
+``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec``. Area and
+pitch are 39.984 um2 and 6.72 um in every one. The nominal offset is the
+offset bench at tt without mismatch on the same extraction.
+
+A copy of the cell with the two links exchanged (BL on Metal3 and BLB on
+Metal2, everything else unchanged) turned the sign of every difference and
+gave -1.89 mV nominal offset against +1.82 mV, so the rest of the cell is
+balanced to within 0.04 mV and the whole imbalance lies in the crossing.
+An exact mirror image of the crossing cannot be drawn: a link and its mirror
+image cross the axis at the same point, so they meet there unless they are
+on different layers, and a mirror image keeps the layer. Each attempt
+therefore keeps the Metal2 and Metal3 crossing and balances what it leaves.
+
+The first table gives the coupling differences (BLB minus BL, fF) as
+``make coupling`` printed them, the summed charge difference and the
+nominal offset. PRE_N, Q, Q_N and VDD stay under 0.006 fF in every layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 12 12
+
+   * - Layout
+     - TAIL_N
+     - TAIL_P
+     - SAE
+     - SAE_N
+     - VSS
+     - Charge (fC)
+     - Nominal (mV)
+   * - layout 3 (main before)
+     - -0.0940
+     - -0.0133
+     - +0.0052
+     - +0.0649
+     - +0.0744
+     - +0.0161
+     - +1.82
+   * - layout 4
+     - -0.0890
+     - +0.0114
+     - +0.0036
+     - -0.0235
+     - +0.0379
+     - +0.1145
+     - +6.90
+   * - layout 5
+     - -0.0108
+     - -0.0138
+     - +0.0021
+     - +0.0039
+     - +0.0176
+     - +0.0082
+     - +0.65
+   * - layout 6
+     - -0.0143
+     - -0.0107
+     - +0.0028
+     - +0.0079
+     - +0.0613
+     - +0.0072
+     - +2.21
+   * - layout 7, plate 1.685 um up
+     - -0.0069
+     - -0.0133
+     - -0.0012
+     - +0.0079
+     - +0.0027
+     - -0.0042
+     - -0.91
+   * - layout 7, plate 1.76 um up (kept)
+     - -0.0069
+     - -0.0133
+     - -0.0009
+     - -0.0075
+     - +0.0035
+     - +0.0148
+     - +0.45
+
+The second table gives the figures of the specification rows that the
+routes move, from the spec run of each layout (the worst of the two data
+values; the offset is abs(mean) + 3 sigma of the 40 samples at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 16 20 18
+
+   * - Layout
+     - wiring_fF
+     - Energy at ff (fJ)
+     - Delay at ss (ps)
+     - Offset, 40 samples (mV)
+     - State
+   * - layout 3 (main before)
+     - 10.51
+     - 79.69
+     - 285.8
+     - 36.65 (-28.17 to 36.65)
+     - every row met
+   * - layout 4
+     - not run
+     - not run
+     - not run
+     - not run
+     - DRC fails
+   * - layout 5
+     - 11.07
+     - 81.11
+     - 292.9
+     - 35.27 (-29.27 to 35.27)
+     - energy missed
+   * - layout 6
+     - 10.53
+     - 80.41
+     - 286.7
+     - 36.89 (-27.72 to 36.89)
+     - energy missed
+   * - layout 7, plate 1.685 um up
+     - 10.69
+     - 79.91
+     - 287.1
+     - 33.74 (-30.86 to 33.74)
+     - every row met
+   * - layout 7, plate 1.76 um up (kept)
+     - 10.70
+     - 79.85
+     - 286.7
+     - 35.14 (-29.45 to 35.14)
+     - every row met
+
+The attempts changed the following.
+
+- Layout 4 gave each link one Metal2 and one Metal3 run: BL on Metal3 and
+  BLB on Metal2 on a track 1.395 um above the NMOS strip, and from each drain
+  a stub on the other layer over the same span on a track 0.985 um above it.
+  Lower stubs 0.70 um above the strip, next to the Metal2 tail bar, had given
+  -0.279 fF on TAIL_N first. Raised, the Metal2 stub of BL still coupled
+  more to the bar than the Metal2 run of BLB one track higher, so TAIL_N
+  stayed at -0.089 fF, and the heads broke M2.d, M3.d, M2.b and M3.b. It was
+  not taken further.
+- Layout 5 laid a Metal3 strap over the whole Metal2 tail bar, which alone
+  brought TAIL_N to -0.009 fF and VSS to +0.036 fF, and added a Metal3 plate
+  on the BL head drop at the turn (x 3.40 to 3.90 um, y 2.22 to 2.555 um)
+  to give BL the share of SAE_N that BLB takes through its Metal3 turn.
+  Every difference met its limit, but the plate lies one space above the
+  BLB Metal3 run, so BL-BLB grew by 0.17 fF, and the strap added 0.18 fF of
+  SAE-TAIL_N; the wiring grew by 0.56 fF and the energy at ff by 1.42 fJ.
+- Layout 6 kept a Metal3 strap over the middle of the bar only (x 2.60 to
+  4.12 um) and moved the SAE_N line from Metal3 to Metal4, away from the
+  BLB turn. SAE_N came to +0.008 fF with no plate, but the BLB run then took
+  more of the substrate (VSS +0.061 fF), and the Metal4 SAE_N line coupled
+  0.17 fF more to the Metal4 PRE_N line, so the energy at ff rose by
+  0.72 fJ with the wiring almost unchanged.
+- Layout 7 keeps SAE_N on Metal3 and changes three things. The TAIL_N bar
+  runs on Metal3 from the centre tap to 0.86 um right of it (tail_reach) and
+  on Metal2 elsewhere, so the BLB Metal3 run and the BL Metal2 run each have
+  the bar beside them on their own layer, with no added length. The BLB via
+  at the turn has its end caps along x, so the turn lies one wire and one
+  space above the track (0.41 um instead of 0.50 um) and the Metal3 of BLB
+  ends 0.135 um lower. A Metal3 plate of the least area that M3.d allows
+  (0.50 by 0.29 um) sits on the BL drop of the left output gate, 1.76 um
+  above the NMOS strip (balance_y), away from BLB and from the SAE stacks,
+  where it gives BL the coupling to SAE_N and to the substrate that the BLB
+  Metal3 run has. Every difference and the summed charge meet their
+  limits, and every row of the specification is met.
+
+The plate of layout 7 was placed by extractions. At y 2.66 um, level with
+the output gate head, it gave SAE_N -0.045 fF, and 1.685 um above the NMOS
+strip (y 2.495 um) it gave +0.008 fF and a nominal offset of -0.91 mV. On
+layout 3 the mean of ``make mc RUNS=1000 SEED=0`` lay 0.60 mV below the
+nominal offset of the same extraction (+1.22 against +1.82 mV,
+doc/sense_amp_offset.rst, section 2), so a nominal offset near +0.6 mV
+puts the 1000-run mean near zero. With the same seeds the two cells draw the
+same mismatch, so the shift should carry over. Raising the plate to 1.73 um
+gave -0.13 mV and to 1.76 um +0.45 mV, with SAE_N at -0.0075 fF and a summed
+charge of +0.0148 fC, and the energy at ff fell to 79.85 fJ, because the two
+data values moved closer together. The plate stays at 1.76 um (balance_y);
+a higher plate would bring the summed charge to its 0.02 fC limit. With MN1
+and MN2 at 1.65 um (``make sizes``) the via under the plate first came
+within M2.b of the head pad above it; its pads are now one wire wide, as
+the drop is.
+
+The latch NMOS pair was not widened. By the Pelgrom estimate of Gulrow
+Architecture, section 3.2, the threshold spread falls as one over the
+square root of W L, so 1.65 um against 1.5 um would lower the sigma by
+4.7%, about 0.5 mV. With MN1 and MN2 drawn at 1.65 um on the routes of
+layout 7 in a copy of the project, ``signoff sim signoff/sense_amp.toml
+sense`` gave 81.37 fJ at ff (1.46 fJ more) and 289.8 ps at ss, so the
+energy row leaves no room for it.

@@ -74,9 +74,10 @@ ones of Gulrow Architecture, section 3.4, with the windows below.
 
 The figures below come from a whole run of ``signoff run
 signoff/sense_amp.toml`` on the extracted cell (Magic, capacitance only) of
-commit 2c8d706, with the sizes of doc/sense_amp_attempts.rst, section 9. The
-table gives the worst of the two data values at each corner, and static
-current at 27 C.
+the sources of commit 6125608, with the sizes of
+doc/sense_amp_attempts.rst, section 9, on the routes of layout 7 (section
+10 there). The table gives the worst of the two data values at each corner,
+and static current at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -87,34 +88,35 @@ current at 27 C.
      - energy_fj (limit 80)
      - static_na at 27 C (limit 50)
    * - tt
-     - 172.6
-     - 64.9
+     - 173.0
+     - 65.1
      - 0.41
    * - ss
-     - 285.8
-     - 52.4
+     - 286.7
+     - 52.5
      - 0.04
    * - ff
-     - 112.0
-     - 79.7
+     - 112.3
+     - 79.8
      - 3.14
    * - sf
-     - 171.5
-     - 64.8
+     - 172.0
+     - 64.9
      - 0.44
    * - fs
-     - 174.7
-     - 65.0
+     - 175.2
+     - 65.2
      - 0.73
 
-Delay, energy and static current are met at every corner. On the same
-commit ``signoff sim signoff/sense_amp.toml sense`` gives bitline_fj of
-0.70 to 0.72 fJ at ss and -0.60 fJ at ff. The two data values differ by
-1 to 3 ps in delay, which comes from the unequal coupling of BL and BLB
-after extraction (doc/sense_amp_layout.rst, section 5).
+Delay, energy and static current are met at every corner. The two data
+values differ by at most 0.4 ps in delay and 0.02 fJ in energy, against 1 to
+3 ps and 0.2 fJ on the routes of layout 3 (commit 2c8d706), because BL and
+BLB now couple alike to the nets that swing (doc/sense_amp_layout.rst,
+section 5).
 
 The runs of section 3 for DR-1, DR-2, DR-3, DR-10 and DR-15 were repeated on
-commit 2c8d706; DR-14 comes from the same whole run.
+commit 2c8d706, before the routes changed, and not on layout 7; DR-14 comes
+from the whole run on commit 2c8d706.
 
 3. Runs for the review findings
 ===============================

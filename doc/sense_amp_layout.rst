@@ -91,12 +91,16 @@ gives the connection of each net.
        PMOS drain and across the row gap to the latch NMOS drain. The gate of
        the other side's latch line and the output gate line of the same side
        reach the NMOS drain on a Metal2 track 1.10 um above the NMOS strip
-       (low_track), clear of the TAIL_N bar.
+       (low_track), clear of the TAIL_N bar. BL also carries a Metal3 plate
+       on the drop from its output gate head (balance_y), which balances
+       the coupling of the two links (section 5).
    * - Q, Q_N
      - Metal2 from the bottom edge through the output NMOS drain to the
        output PMOS drain.
    * - TAIL_N
-     - A Metal2 bar over the NMOS strip across the three tail diffusions.
+     - A bar over the NMOS strip across the three tail diffusions, on
+       Metal2 except from the centre tap to 0.86 um right of it
+       (tail_reach), where it runs on Metal3 (tail_upper).
    * - TAIL_P
      - A Metal2 bar over the PMOS row across the two latch PMOS sources.
    * - SAE, SAE_N, PRE_N
@@ -109,52 +113,84 @@ gives the connection of each net.
 
 The two latch connections must cross. Both heads drop on Metal2 alike, and
 the crossing itself is drawn as mirror images on two layers: BL runs on
-Metal2 and BLB on Metal3, on the same track. The base layers (Activ, GatPoly,
+Metal2 and BLB on Metal3, on the same track. An exact mirror image of the
+whole crossing cannot be drawn, because a link and its mirror image cross
+the axis at the same point on the same layer. The Metal3 part of the tail
+bar lies on the side where BLB runs on Metal3, and the Metal3 plate on BL
+stands in for the Metal3 turn of BLB, so that the two links couple alike to
+the nets that swing (section 5). The base layers (Activ, GatPoly,
 Cont, pSD, NWell) and Metal1 are exact mirror images about the cell's axis,
 which tests/test_sense_amp_layout.py::test_halves_mirror holds.
 
-5. Wiring imbalance after extraction
-====================================
+5. Wiring balance after extraction
+==================================
 
-The crossing leaves BL and BLB with unequal coupling to the nets that swing
-when the latch fires. The table below gives the coupling capacitances of the
-extraction made by ``signoff extract signoff/sense_amp.toml sense_amp``
-(Magic, capacitance only) on the routes of layout 3 and the sizes of
-attempt 6 (doc/sense_amp_attempts.rst, sections 8 and 9).
+The crossing leaves BL and BLB with coupling to the nets that swing when
+the latch fires, and any difference between the two sets the mean offset.
+``make coupling`` (gulrow/coupling.py) reads the extracted cell (``signoff
+extract signoff/sense_amp.toml sense_amp``, Magic, capacitance only), sums
+the capacitors between each latch net and each of BL and BLB, with Q and
+Q_N held against their mirror images (Q_N on BL against Q on BLB), and
+takes the swing of each net from the read path of data 1 in the sense bench
+at tt, from the SAE edge to 50 ps after its end (450 to 550 ps). The charge
+that a net couples into a node is its coupling times its swing. It fails
+when a coupling difference reaches 0.02 fF or the summed charge difference
+reaches 0.02 fC, and it cannot pass on a missing or unreadable netlist or a
+missing swing. Its output on the routes of layout 7
+(doc/sense_amp_attempts.rst, section 10) at commit 6125608 is given below.
+The mirror column names the net whose coupling to BLB is compared with the
+row's coupling to BL.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
+::
 
-   * - Coupling to
-     - BL (fF)
-     - BLB (fF)
-     - Difference (fF)
-   * - TAIL_N
-     - 0.437
-     - 0.343
-     - -0.094
-   * - SAE_N
-     - 0.131
-     - 0.196
-     - 0.065
-   * - SAE
-     - 0.037
-     - 0.042
-     - 0.005
-   * - VSS
-     - 0.554
-     - 0.628
-     - 0.074
+   command = make coupling
+   window = 450.0 ps to 550.0 ps, read path of data 1 at tt
+   net      BL fF  BLB fF  mirror  BLB - BL fF
+   TAIL_N  0.4263  0.4195  TAIL_N      -0.0069
+   TAIL_P  0.1964  0.1831  TAIL_P      -0.0133
+   SAE     0.0407  0.0397  SAE         -0.0009
+   SAE_N   0.1981  0.1906  SAE_N       -0.0075
+   PRE_N   0.0707  0.0706  PRE_N       -0.0001
+   Q       0.0030  0.2045  Q_N         +0.0006
+   Q_N     0.2060  0.0035  Q           -0.0015
+   VDD     0.3736  0.3717  VDD         -0.0020
+   VSS     0.5888  0.5923  VSS         +0.0035
+   limit                            under 0.02
 
-With the TAIL_N bar on Metal2 and the cross-couple track raised, BL now
-couples more to TAIL_N than BLB does, where the earlier routes had the
-opposite sign (0.469 against 0.560 fF), so the sign of the mean offset turns
-(doc/sense_amp_offset.rst, section 2). Other crossings were drawn and
-extracted on the way to the first routes. The charge that the firing edges
-couple in differed between BL and BLB by 0.13 fC with the two links on
-Metal2 at two tracks, by 0.15 fC with the tail bar on Metal2 at the old
-track, and by 0.24 fC with the layers of the drops exchanged.
+   net     swing V    BL fC   BLB fC  BLB - BL fC
+   TAIL_N  -0.9294  -0.3963  -0.3899      +0.0064
+   TAIL_P  -0.0695  -0.0137  -0.0127      +0.0009
+   SAE     +1.1924  +0.0485  +0.0474      -0.0011
+   SAE_N   -1.2030  -0.2383  -0.2293      +0.0090
+   PRE_N   -0.0043  -0.0003  -0.0003      +0.0000
+   Q       -0.0126  +0.0000  -0.0026      -0.0025
+   Q_N     -0.0101  -0.0021  +0.0000      +0.0021
+   VDD     +0.0000  +0.0000  +0.0000      +0.0000
+   VSS     +0.0000  +0.0000  +0.0000      +0.0000
+   sum                                    +0.0148
+   limit                               under 0.02
+
+   largest coupling difference = -0.0133 fF at TAIL_P
+   summed charge difference = +0.0148 fC
+   coupling limit 0.02 fF met, charge limit 0.02 fC met
+
+The largest difference is 0.0133 fF (TAIL_P) and the summed charge
+difference is +0.0148 fC, so both limits are met. By hand, the TAIL_N row
+gives 0.4263 fF x -0.9294 V = -0.3962 fC into BL, against -0.3963 fC
+printed from the unrounded values. On the same extraction the offset bench
+at tt without mismatch gives +0.45 mV; the plate was set for a nominal
+offset near +0.6 mV (doc/sense_amp_attempts.rst, section 10).
+
+On the routes of layout 3 the same check printed TAIL_N 0.4374 against
+0.3434 fF, SAE_N 0.1309 against 0.1958 fF and VSS 0.5540 against
+0.6284 fF, with a summed charge difference of +0.0161 fC that was met only
+because the TAIL_N and SAE_N charges cancelled, and a nominal offset of
++1.82 mV. The earlier routes had the opposite sign on TAIL_N (0.469
+against 0.560 fF). Other crossings were drawn and extracted on the way to
+the first routes. The charge that the firing edges couple in differed
+between BL and BLB by 0.13 fC with the two links on Metal2 at two tracks,
+by 0.15 fC with the tail bar on Metal2 at the old track, and by 0.24 fC
+with the layers of the drops exchanged.
 
 6. Structure check
 ==================
