@@ -102,10 +102,10 @@ The findings are listed below with the test or run that shows each one fixed.
      - The offset budget left out width and length mismatch and the scatter
        of a 40-sample sigma.
      - ``make mc RUNS=1000`` on the extracted cell stays within 36 mV.
-     - open; ``make mc RUNS=1000 SEED=0`` on commit 2c8d706 gives
-       36.20 mV (mean +1.22 mV, sigma 11.66 mV) with no failed search,
-       0.20 mV over the design target of 36 mV, so gulrow:r1:mc_target
-       stays in signoff/pending (doc/sense_amp_offset.rst, section 2)
+     - closed; ``make mc RUNS=1000 SEED=0`` on the sources of commit
+       6125608 (layout 7) gives 35.08 mV (mean -0.17 mV, sigma 11.64 mV)
+       with no failed search (doc/sense_amp_offset.rst, section 2); on
+       commit 2c8d706 it was 36.20 mV
    * - DR-10
      - Energy counted the whole dissipation of the bench inverters that drive
        the control pins.

@@ -251,11 +251,11 @@ data values at each corner from the same run, and both supply-step shifts
      - -0.20, +0.00
 
 The planted faults that act on the figures are described in
-doc/sense_amp_offset.rst, section 6. ``make mc RUNS=1000 SEED=0`` on commit
-2c8d706 gives 36.20 mV (mean +1.22 mV, sigma 11.66 mV) against the design
-target of 36 mV with at most 3 mV of mean (doc/sense_amp_offset.rst,
-section 2), so gulrow:r1:mc_target stays in signoff/pending. The crossings
-of doc/sense_amp_crossings.rst were run on the sizes of section 4.
+doc/sense_amp_offset.rst, section 6. ``make mc RUNS=1000 SEED=0`` on the
+sources of commit 6125608 gives 35.08 mV (mean -0.17 mV, sigma 11.64 mV),
+within the design target of 36 mV with at most 3 mV of mean
+(doc/sense_amp_offset.rst, section 2). The crossings of
+doc/sense_amp_crossings.rst were run on the same cell.
 
 7. Comparison with a differential amplifier
 ===========================================
@@ -348,7 +348,8 @@ section 7).
 9. Open items
 =============
 
-Every row of the specification is met. The item below is not a row and
+Every row of the specification is met, and so is the design target of
+36 mV offset over 1000 samples (section 6). The item below is not a row and
 stays in signoff/pending with its reason.
 
 .. list-table::
@@ -357,8 +358,8 @@ stays in signoff/pending with its reason.
 
    * - Item
      - Reason
-   * - design target of 36 mV offset
-     - Not a row. ``make mc RUNS=1000 SEED=0`` on commit 2c8d706 gives
-       36.20 mV with a mean of +1.22 mV and no failed search; the mean
-       comes from the unequal extracted coupling of BL and BLB (pending row
-       gulrow:r1:mc_target).
+   * - wiring budget of 6 fF
+     - Not a row. The extraction holds 10.70 fF of wiring, and 4.4 fF of
+       it sits in poly and 7.6 fF in poly and Metal1 inside the devices' own
+       surroundings (pending row gulrow:r1:wiring_budget,
+       doc/sense_amp_attempts.rst, sections 8 and 10).

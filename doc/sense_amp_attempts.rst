@@ -724,6 +724,11 @@ and MN2 at 1.65 um (``make sizes``) the via under the plate first came
 within M2.b of the head pad above it; its pads are now one wire wide, as
 the drop is.
 
+``make mc RUNS=1000 SEED=0`` on layout 7 gives 35.08 mV (mean -0.17 mV,
+sigma 11.64 mV) against 36.20 mV (mean +1.22 mV, sigma 11.66 mV) on
+layout 3, so the design target of 36 mV with at most 3 mV of mean is met
+(doc/sense_amp_offset.rst, section 2).
+
 The latch NMOS pair was not widened. By the Pelgrom estimate of Gulrow
 Architecture, section 3.2, the threshold spread falls as one over the
 square root of W L, so 1.65 um against 1.5 um would lower the sigma by

@@ -71,13 +71,13 @@ order, the cell keeps its sample when the mux's own mismatch is switched on
 ==========================
 
 The offset row is judged on 40 mismatch samples of the extracted cell at tt.
-The table below gives the figures of the cell that commit 2c8d706 carries
-(the sizes of doc/sense_amp_attempts.rst, section 9, on the routes of
-layout 3), from a whole run of ``signoff run signoff/sense_amp.toml`` on that
-commit in a clone of the project and from ``make mc RUNS=1000 SEED=0`` on the
-same commit, which draws its seeds through the project's own runner and
-summary (gulrow/mc.py). The 1000-run figures of the sizes of attempt 5 are
-given beside them.
+The table below gives the figures of the cell that main carries, on the
+balanced routes of layout 7 (doc/sense_amp_attempts.rst, section 10), from
+a whole run of ``signoff run signoff/sense_amp.toml`` and from ``make mc
+RUNS=1000 SEED=0``, both on the sources of commit 6125608 in clones of the
+project. ``make mc`` draws its seeds through the project's own runner and
+summary (gulrow/mc.py). The figures of the routes of layout 3 (commit
+2c8d706) and of the sizes of attempt 5 are given below them.
 
 .. list-table::
    :header-rows: 1
@@ -87,12 +87,20 @@ given beside them.
      - Mean (mV)
      - Sigma (mV)
      - abs(mean) + 3 sigma (mV)
+   * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt, layout 7
+     - +2.84
+     - 10.76
+     - 35.14
+   * - ``make mc RUNS=1000 SEED=0``, layout 7
+     - -0.168
+     - 11.638
+     - 35.082
    * - ``signoff run signoff/sense_amp.toml``, 40 samples at tt, commit
-       2c8d706
+       2c8d706 (layout 3)
      - +4.24
      - 10.80
      - 36.65
-   * - ``make mc RUNS=1000 SEED=0``, commit 2c8d706
+   * - ``make mc RUNS=1000 SEED=0``, commit 2c8d706 (layout 3)
      - +1.222
      - 11.660
      - 36.203
@@ -101,19 +109,23 @@ given beside them.
      - 11.645
      - 42.891
 
-The row is met against its limit of 50 mV, and the 1000-sample run holds no
-failed search. The mean is within the 3 mV of the design target of Gulrow
-Architecture, section 3.2, but the figure misses its 36 mV by 0.20 mV, so
-the row gulrow:r1:mc_target stays in signoff/pending with this figure. The
-mean comes from the unequal coupling of BL and BLB to TAIL_N and SAE_N after
-extraction (doc/sense_amp_layout.rst, section 5), because the schematic
-alone has a nominal offset under 0.5 mV
-(tests/test_offset_bench.py::test_nominal_offset_is_small). On this cell the
-TAIL_N and SAE_N imbalances nearly cancel: the offset bench at tt without
-mismatch gives +1.82 mV on the same extraction, and the 1000-run mean lies
-0.60 mV below it. The 40-sample mean of the sign-off run, +4.24 mV, is a
-draw of 40 from the same spread, whose mean has a standard error of about
-1.8 mV.
+The row is met against its limit of 50 mV, and neither 1000-sample run
+holds a failed search. On layout 7 the design target of Gulrow
+Architecture, section 3.2 is met: 35.08 mV against 36 mV, with a mean of
+-0.17 mV against at most 3 mV, so DR-9 is closed and gulrow:r1:mc_target is
+no longer in signoff/pending. On layout 3 the figure missed the target by
+0.20 mV. The mean comes from the unequal coupling of BL and BLB to the nets
+that swing when the latch fires (doc/sense_amp_layout.rst, section 5),
+because the schematic alone has a nominal offset under 0.5 mV
+(tests/test_offset_bench.py::test_nominal_offset_is_small). On layout 3
+the offset bench at tt without mismatch gave +1.82 mV on the extraction, and
+the 1000-run mean lay 0.60 mV below it. Layout 7 balances the couplings and
+sets the nominal offset to +0.45 mV, and its 1000-run mean lies 0.62 mV
+below that, as expected with the same seeds. The sigma is the same within
+0.03 mV. The 40-sample means (+2.84 and +4.24 mV) are draws of 40 from the
+same spread, whose mean has a standard error of about 1.8 mV. ``make
+coupling`` holds the balance in CI, since the 1000-run Monte Carlo is too
+long for it.
 
 ``make mc`` also prints the spread of the threshold shift of MN1 against MN2
 (delvto of the kit's inner device), drawn in the same samples. It is
@@ -125,8 +137,8 @@ on, so the NMOS pair works at a small overdrive, where its current-factor
 mismatch counts little, and the latch PMOS devices are still off.
 
 A search costs 13 to 15 transients of 2.7 ns. ``make mc RUNS=1000 SEED=0``
-on commit 2c8d706 took 77 minutes with 4 workers on a machine shared
-with other runs.
+took 77 minutes with 4 workers on commit 2c8d706 and 39 minutes with 6
+workers on layout 7, each on a machine shared with other runs.
 
 3. Supply step
 ==============
@@ -271,10 +283,11 @@ run were repeated on commit 2c8d706, the cell that main carries.
        exchanged both shifts print 999 at all five corners, so signoff counts
        the fault as caught.
    * - DR-9
-     - ``make mc RUNS=1000 SEED=0``, commit 2c8d706
-     - 36.20 mV (mean +1.22 mV, sigma 11.66 mV), 0.20 mV over the design
-       target of 36 mV with the mean within 3 mV, so DR-9 stays open and
-       gulrow:r1:mc_target stays pending (section 2)
+     - ``make mc RUNS=1000 SEED=0`` on the sources of commit 6125608
+       (layout 7)
+     - 35.08 mV (mean -0.17 mV, sigma 11.64 mV), within the design target
+       of 36 mV with at most 3 mV of mean, so DR-9 is closed (section 2).
+       On commit 2c8d706 (layout 3) it was 36.20 mV.
    * - DR-11
      - tests/test_offset_bench.py::test_sample_is_kept_across_trials
      - For one sample the decision at nine splits 1 mV apart around its

@@ -341,7 +341,8 @@ runs of the chosen sizes.
      - 0
 
 The 40-sample figure is within the design target of 36 mV, but the larger
-runs show that the true figure lies above it, so DR-9 stays open. The
+runs show that the true figure lies above it, so DR-9 stayed open until the
+balanced routes of layout 7 (doc/sense_amp_offset.rst, section 2). The
 1000-sample run took 17 minutes on 8 cores and printed a threshold spread of
 10.80 mV for the latch NMOS pair, so the offset sigma is 1.03 times that
 spread. The mean of -4 to -7 mV comes from the unequal extracted coupling of BL and BLB, and
