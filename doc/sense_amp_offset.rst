@@ -339,12 +339,13 @@ DR-6 and DR-12 above. All three were caught in the run of section 2.
 7. CI time
 ==========
 
-``.ci/run`` was run once on a clean clone of main at 5b02b6f, with an empty
-HOME, a copy of shared/ beside it and CI=true, restricted to two cores by
-``taskset -c 0,1``, while other runs of this work used the remaining six
-cores. It passed, both sign-off runs ended with SIGNOFF PASS, and it took
-1523 s (25 minutes) in all. The table below gives the stages as it printed
-them.
+``.ci/run`` was run on a clean clone of main at 2cd9825, with an empty HOME,
+a copy of shared/ beside it and CI=true, restricted to two cores by
+``taskset -c 0,1``, while no other run of this work was active. It passed,
+the sense amplifier and bitcell sign-off runs ended with SIGNOFF PASS and
+the array8x8 run with SIGNOFF OPEN (every failure pending), and it took
+1202 s (20 minutes) in all. The table below gives the stages as it printed
+them. The same commit on all eight cores took 861 s.
 
 .. list-table::
    :header-rows: 1
@@ -357,20 +358,25 @@ them.
    * - Debian packages
      - 3
    * - Python packages
-     - 27
-   * - tests (368 passed, 4 listed misses)
-     - 192
+     - 19
+   * - tests (659 passed, 4 listed misses)
+     - 207
    * - build
      - 1
+   * - ``make coupling``
+     - 6
    * - ``signoff run signoff/sense_amp.toml``
-     - 1266
+     - 927
    * - ``signoff run signoff/bitcell.toml``
-     - 34
+     - 29
+   * - ``signoff run signoff/array8x8.toml``
+     - 10
 
-Within the sense amplifier's run the spec group took 555 s and the faults
-709 s. The spec group holds about 750 transients (40 offset searches of 13
+Within the sense amplifier's run the spec group took 396 s and the faults
+529 s. The spec group holds about 750 transients (40 offset searches of 13
 to 15 trials, three supply-step searches at each of five corners, and five
-sense cycles), so a transient costs about 1.5 core seconds on the extracted
-cell with the 2.7 ns trials of section 1, against about 0.6 core seconds
-with the 1.7 ns trials before. The 60-minute limit on two cores holds with
-about 35 minutes to spare.
+sense cycles), so a transient costs about one core second on the extracted
+cell with the 2.7 ns trials of section 1. The 60-minute limit on two cores
+holds with about 40 minutes to spare. The earlier run at 5b02b6f, before
+the array configuration and the coupling stage, took 1523 s with other runs
+sharing the machine.
