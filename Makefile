@@ -66,7 +66,7 @@ sizes: all
 RUNS ?= 40
 SEED ?= 0
 mc: all
-	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED) $(if $(SCHEMATIC),--schematic)
+	$(PYTHON) -m gulrow.mc --runs $(RUNS) --seed $(SEED) $(if $(SCHEMATIC),--schematic) $(if $(NOMINAL),--nominal)
 
 bitcell-mc: all
 	$(PYTHON) -m gulrow.bitcell_mc --runs $(RUNS) --seed $(SEED)

@@ -545,7 +545,12 @@ drc,lvs``, extracted with ``signoff extract signoff/sense_amp.toml
 sense_amp`` and read by ``make coupling``; layouts 5 to 7 were then run with
 ``signoff run signoff/sense_amp.toml --only drc,lvs,pex,spec``. Area and
 pitch are 39.984 um2 and 6.72 um in every one. The nominal offset is the
-offset bench at tt without mismatch on the same extraction.
+offset bench at tt without mismatch on the same extraction, which ``make mc
+NOMINAL=1`` prints. That command was run on commit 2c8d706 (layout 3,
++1.820 mV) and on commit 6125608 (layout 7 as kept, +0.453 mV); for the
+other layouts and the copy with the links exchanged, the same deck (the
+offset bench without a seed, through gulrow/spice.py) was run by a work
+script in the copy before the option existed.
 
 A copy of the cell with the two links exchanged (BL on Metal3 and BLB on
 Metal2, everything else unchanged) turned the sign of every difference and

@@ -178,7 +178,7 @@ The largest difference is 0.0133 fF (TAIL_P) and the summed charge
 difference is +0.0148 fC, so both limits are met. By hand, the TAIL_N row
 gives 0.4263 fF x -0.9294 V = -0.3962 fC into BL, against -0.3963 fC
 printed from the unrounded values. On the same extraction the offset bench
-at tt without mismatch gives +0.45 mV; the plate was set for a nominal
+at tt without mismatch (``make mc NOMINAL=1``) gives +0.453 mV; the plate was set for a nominal
 offset near +0.6 mV (doc/sense_amp_attempts.rst, section 10).
 
 On the routes of layout 3 the same check printed TAIL_N 0.4374 against

@@ -118,9 +118,10 @@ no longer in signoff/pending. On layout 3 the figure missed the target by
 that swing when the latch fires (doc/sense_amp_layout.rst, section 5),
 because the schematic alone has a nominal offset under 0.5 mV
 (tests/test_offset_bench.py::test_nominal_offset_is_small). On layout 3
-the offset bench at tt without mismatch gave +1.82 mV on the extraction, and
+the offset bench at tt without mismatch (``make mc NOMINAL=1``) gave
++1.820 mV on the extraction, and
 the 1000-run mean lay 0.60 mV below it. Layout 7 balances the couplings and
-sets the nominal offset to +0.45 mV, and its 1000-run mean lies 0.62 mV
+sets the nominal offset to +0.453 mV, and its 1000-run mean lies 0.62 mV
 below that, as expected with the same seeds. The sigma is the same within
 0.03 mV. The 40-sample means (+2.84 and +4.24 mV) are draws of 40 from the
 same spread, whose mean has a standard error of about 1.8 mV. ``make

@@ -232,7 +232,7 @@ def main(argv=None):
         rows = balance(couplings(cells))
         swing, window = swings(cells, ROOT / "build" / "coupling")
         charge_rows = charges(rows, swing)
-    except (CouplingError, spice.SpiceError) as error:
+    except (CouplingError, spice.SpiceError, OSError) as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 2
 

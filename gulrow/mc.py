@@ -55,6 +55,14 @@ def one(seed, cells, folder):
     return seed, offset_of(spice.run(text, folder / f"seed_{seed}", may_fail=MAY_FAIL), f"seed {seed}")
 
 
+def nominal(cells, folder, bench=ROOT / "benches" / "offset.sp"):
+    """Offset (mV) of the cell without mismatch: the offset bench at tt with no seed, so no mismatch section."""
+    value = offset_of(spice.run(spice.deck(bench, cells, "tt"), folder / "nominal", may_fail=MAY_FAIL), "nominal")
+    if value >= FAILED:
+        raise MonteCarloError("the nominal search failed (999)")
+    return value
+
+
 def latch_pair(cells):
     """Instance names of MN1 (drain BL, gate BLB) and MN2 (drain BLB, gate BL) in a netlist."""
     found = {"BLB": [], "BL": []}
@@ -94,11 +102,17 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=0, help="draw; seeds are SEED * 10000 + 1 to + RUNS, as signoff's")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--schematic", action="store_true", help="the schematic netlist in place of the extracted one")
+    parser.add_argument("--nominal", action="store_true", help="only the offset without mismatch, one search at tt")
     args = parser.parse_args(argv)
-    if args.runs < 2:
+    if args.runs < 2 and not args.nominal:
         parser.error("--runs must be 2 or more")
 
     cells = (ROOT / "netlist" / "sense_amp.spice").read_text() if args.schematic else extracted()
+    if args.nominal:
+        value = nominal(cells, ROOT / "build" / "mc" / ("schematic" if args.schematic else "extracted"))
+        print("command = make mc NOMINAL=1" + " SCHEMATIC=1" * args.schematic)
+        print(f"nominal_offset_mv = {value:.3f}")
+        return 0
     folder = ROOT / "build" / "mc" / f"{'schematic' if args.schematic else 'extracted'}_seed_{args.seed}"
     seeds = [abs(args.seed) % 100_000 * 10_000 + sample + 1 for sample in range(args.runs)]
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:

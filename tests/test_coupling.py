@@ -212,3 +212,11 @@ def test_swings_of_the_schematic_cell(tmp_path):
     assert window == pytest.approx((450.0, 550.0))
     assert swings["SAE"] > 1.0 and swings["SAE_N"] < -1.0 and swings["TAIL_N"] < -0.5
     assert swings["VDD"] == 0.0 and swings["VSS"] == 0.0
+
+
+def test_missing_read_path_fails_as_unrunnable(monkeypatch, capsys, tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(netlist())
+    monkeypatch.setattr(coupling, "READPATH", tmp_path / "no_readpath.inc")
+    assert coupling.main(["--netlist", str(path)]) == 2
+    assert "no_readpath.inc" in capsys.readouterr().err

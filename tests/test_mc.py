@@ -88,3 +88,41 @@ def test_latch_pair_missing_or_doubled_fails(cells):
 def test_extraction_of_an_unknown_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="signoff extract of nocell"):
         spice.extract(tmp_path, "signoff/none.toml", "nocell")
+
+
+# ------------------------------------------------------------------------------
+# Nominal offset (make mc NOMINAL=1)
+# ------------------------------------------------------------------------------
+
+def schematic_with(line):
+    """The schematic sense amplifier with one extra element inside its subcircuit."""
+    text = (mc.ROOT / "netlist" / "sense_amp.spice").read_text()
+    head, tail = text.rsplit(".ends", 1)
+    return f"{head}{line}\n.ends{tail}"
+
+
+def test_nominal_deck_draws_no_mismatch(monkeypatch, tmp_path):
+    seen = {}
+    monkeypatch.setattr(spice, "run", lambda text, folder, **kw: seen.setdefault("text", text) and {"offset_mv": [0.1]})
+    assert mc.nominal("* no cell\n", tmp_path) == 0.1
+    assert "mos_tt_mismatch" not in seen["text"] and "mos_tt\n" in seen["text"]
+
+
+def test_nominal_load_on_either_bitline_turns_the_sign(tmp_path):
+    """1 fF from BL to TAIL_N and then from BLB to TAIL_N: offsets of equal size and opposite sign."""
+    on_bl = mc.nominal(schematic_with("cbal_test BL TAIL_N 1f"), tmp_path / "bl")
+    on_blb = mc.nominal(schematic_with("cbal_test BLB TAIL_N 1f"), tmp_path / "blb")
+    assert abs(on_bl) > 2.0 and on_bl * on_blb < 0
+    assert abs(on_bl + on_blb) < 0.4
+
+
+def test_failed_nominal_search_fails(tmp_path):
+    folder = tmp_path / "benches"
+    folder.mkdir()
+    for name in ("offset.sp", "readpath.inc", "search.ctl"):
+        (folder / name).write_text((mc.ROOT / "benches" / name).read_text())
+    path = folder / "readpath.inc"
+    path.write_text(path.read_text().replace("vsae_in  sae_in  0 pwl(", "vsae_in  sae_in  0 {vdd}\n* held low, not pwl(", 1))
+    cells = (mc.ROOT / "netlist" / "sense_amp.spice").read_text()
+    with pytest.raises(mc.MonteCarloError, match="nominal"):
+        mc.nominal(cells, tmp_path / "run", bench=folder / "offset.sp")

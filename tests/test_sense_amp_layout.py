@@ -142,10 +142,13 @@ def test_tail_reach_onto_the_centre_pad_is_refused(fresh, reach, words):
 def test_tail_reach_past_the_right_tap_runs_on_to_it(fresh):
     """A reach whose drop would crowd the right tap pad runs the upper bar on to the right tap."""
     fresh["floorplan"]["tail_reach"] = 1.30
+    centre = fresh["cell"]["columns"] * fresh["cell"]["column_pitch"] / 2
     upper = boxes(fresh, fresh["floorplan"]["tail_upper"], "TAIL_N")
     lower = boxes(fresh, fresh["floorplan"]["tail_metal"], "TAIL_N")
-    right = max(x1 for x0, y0, x1, y1 in upper)
-    assert right == pytest.approx(max(x1 for x0, y0, x1, y1 in lower), abs=0.3)
+    pad = max(lower, key=lambda box: box[0])
+    # the upper bar ends on the right tap's pad, and no lower wire runs right of the centre pad
+    assert pad[0] < max(x1 for x0, y0, x1, y1 in upper) <= pad[2]
+    assert all(x1 - x0 <= 0.5 + 1e-9 for x0, y0, x1, y1 in lower if x0 > centre + 0.3)
     sense_amp.build_design(fresh)
 
 

@@ -34,7 +34,8 @@ the sense amplifier, the bitcell and the column periphery on the schematic and w
 under `build/sizing/` (doc/sizing.rst). `make mc RUNS=N SEED=S` runs N offset
 samples of the extracted cell, one ngspice process a core, and prints mean,
 sigma and abs(mean) + 3 sigma beside the threshold spread of the latch NMOS
-pair; `SCHEMATIC=1` runs the schematic instead. `make bitcell-mc RUNS=N
+pair; `SCHEMATIC=1` runs the schematic instead, and `NOMINAL=1` prints only
+the offset without mismatch, one search at tt. `make bitcell-mc RUNS=N
 SEED=S` runs N read-margin samples of the extracted bitcell at tt and prints
 the lowest margin, the mean and the sigma (doc/bitcell.rst, section 5).
 `make crossings` runs the sense bench and the bitcell benches on the
