@@ -12,6 +12,7 @@ Offset bench of sense_amp
 
 .param vdd=1.2 cload=20f split=0.1 step=0 rise_now=0
 .include readpath.inc
+.include standin_mux.inc
 vk_read k_read 0 {t_sae+e_sae+t_decide+0.2n}
 
 x1 readpath bl_drop={max(-split, 0)} blb_drop={max(split, 0)} rise={rise_now*step}

@@ -1,5 +1,5 @@
 * ==============================================================================
-* readpath.inc  Bitlines, read mux, control drivers and load of sense_amp
+* readpath.inc  Bitlines, control drivers and load of sense_amp
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -20,8 +20,6 @@
 .param t_low='t_next+t_sae-t_pre'             $ SAE_N lowered in the next cycle
 .param t_step='t_sae+e_sae/2'                 $ supply step centred on SAE
 .param e_step=100p
-.param mux_mm=0                               $ read mux mismatch off (Gulrow Architecture, section 3.4)
-.param mux_w=1u                               $ read mux PMOS width
 .param static_amp=0                           $ 1 holds the read mux on for a static amplifier
 .param t_decide=2n                            $ offset decision read after SAE
 .param bisections=11                          $ halvings of the offset bracket
@@ -72,9 +70,9 @@ xdut bl blb pre_n sae sae_n q q_n vdd_cell vss_cell sense_amp
 vvss vss_cell 0 0
 
 * The mux follows the cell, because mismatch is drawn in instance order, so
-* that mux_mm=1 adds the mux's own draws and leaves the cell's sample as it is.
-xmux_bl  bl_src  sel_n bl_mux  vdd_drv sg13_lv_pmos w={mux_w} l=0.13u ng=1 mm_ok={mux_mm}
-xmux_blb blb_src sel_n blb_mux vdd_drv sg13_lv_pmos w={mux_w} l=0.13u ng=1 mm_ok={mux_mm}
+* that the mux's own draws leave the cell's sample as it is. Each bench
+* includes the read_mux that it judges.
+xmux bl_src blb_src sel_n bl_mux blb_mux vdd_drv read_mux
 cq  q   q_load  {cload}
 cqn q_n qn_load {cload}
 vq  q_load  0 0

@@ -18,6 +18,7 @@ Regeneration bench of sense_amp
 .param vdd=1.2 cload=20f split=1e-3 centre=0
 .param far=1e-4 near=1e-5
 .include readpath.inc
+.include standin_mux.inc
 
 x1 readpath bl_drop={max(-centre-split, 0)} blb_drop={max(centre+split, 0)}
 vk_far  k_far  0 {far}

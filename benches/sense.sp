@@ -9,6 +9,7 @@ Sense bench of sense_amp
 
 .param vdd=1.2 split=0.1 cload=20f
 .include readpath.inc
+.include column_read_mux.inc
 
 * ------------------------------------------------------------------------------
 * One read path for each data value

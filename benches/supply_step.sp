@@ -11,6 +11,7 @@ Supply step bench of sense_amp
 
 .param vdd=1.2 cload=20f split=0.1 step=0.1 edge=100p rise_now=0
 .include readpath.inc
+.include standin_mux.inc
 .param e_step={edge}
 vk_read k_read 0 {t_sae+e_sae+t_decide+0.2n}
 

@@ -53,12 +53,12 @@ class CompareError(RuntimeError):
     pass
 
 
-def cells_of(name):
-    """The netlist text that a bench of the named amplifier includes."""
+def cells_of(name, read_mux=""):
+    """The netlist text that a bench of the named amplifier includes, with the read mux of its read path."""
     if name == "latch":
-        return mc.extracted()
+        return mc.extracted() + "\n" + read_mux
     if name == "diff":
-        return (ROOT / "netlist" / "diff_sense_amp.spice").read_text() + WRAPPER
+        return (ROOT / "netlist" / "diff_sense_amp.spice").read_text() + WRAPPER + read_mux
     raise CompareError(f"no amplifier {name}")
 
 
@@ -172,7 +172,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     start = time.monotonic()
-    cells = {name: cells_of(name) for name, *_ in AMPLIFIERS}
+    read_mux = mc.read_mux()
+    cells = {name: cells_of(name, read_mux) for name, *_ in AMPLIFIERS}
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = dict(pool.map(simulate, jobs(cells)))
     print("command = make compare")

@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-from . import spice
+from . import mc, spice
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
 BENCH    = ROOT / "benches" / "sense.sp"
@@ -138,14 +138,14 @@ def probes(cells):
     return {net: f"{PATH}.{outer[net]}" if net in outer else f"{PATH}.xdut.{net.lower()}" for net in NETS}
 
 
-def deck(cells):
-    """The sense bench at tt with a level read of every net at both ends of the window.
+def deck(cells, read_mux):
+    """The sense bench at tt, with the column mux of its read path, and a level read of every net at both ends of the window.
 
     The bench's own control section runs the transient, so the level reads are
     placed after it, ahead of the deck's end.
     """
     window = f"vk_window_start k_window_start 0 {{t_sae}}\nvk_window_end k_window_end 0 {{t_sae+e_sae+{AFTER}}}\n"
-    text = spice.deck(BENCH, f"{cells}\n{window}", "tt")
+    text = spice.deck(BENCH, f"{cells}\n{read_mux}\n{window}", "tt")
     reads = [".control",
              "let window_start = v(k_window_start)[0]",
              "let window_end = v(k_window_end)[0]",
@@ -177,9 +177,14 @@ def levels(figures):
     return swings, (one(figures, "window_start_ps"), one(figures, "window_end_ps"))
 
 
-def swings(cells, folder):
-    """Swing of every net over the firing window, from one transient at tt in one ngspice process."""
-    return levels(spice.run(deck(cells), folder))
+def swings(cells, folder, read_mux=None):
+    """Swing of every net over the firing window, from one transient at tt in one ngspice process.
+
+    The read path holds the extracted column mux unless another is given.
+    """
+    if read_mux is None:
+        read_mux = mc.read_mux()
+    return levels(spice.run(deck(cells, read_mux), folder))
 
 
 # ------------------------------------------------------------------------------

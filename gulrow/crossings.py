@@ -141,7 +141,7 @@ def main(argv=None):
     print("command = make crossings" + ("" if len(args.parts) == 2 else f" PARTS={args.parts[0]}"))
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         if "sense" in args.parts:
-            cells = mc.extracted()
+            cells = mc.extracted() + "\n" + mc.read_mux()
             results = dict(pool.map(one, CROSSINGS, [cells] * len(CROSSINGS), [folder] * len(CROSSINGS)))
             print("\n".join(sense_lines(results)))
         if "bitcell" in args.parts:

@@ -96,6 +96,13 @@ def extracted():
     return spice.extract(ROOT, "signoff/sense_amp.toml", "sense_amp")
 
 
+def read_mux(schematic=False):
+    """The column mux that the sense bench's read path holds, extracted unless the schematic is asked for."""
+    if schematic:
+        return (ROOT / "netlist" / "column_mux.spice").read_text()
+    return spice.extract(ROOT, "signoff/sense_amp.toml", "column_mux")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gulrow.mc", description="Offset Monte Carlo of the extracted cell, with the threshold spread of MN1 - MN2 beside.")
     parser.add_argument("--runs", type=int, default=40)

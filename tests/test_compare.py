@@ -68,7 +68,7 @@ def _probe(folder):
 
 
 def test_static_current_of_sense_bench_is_the_tail(tmp_path):
-    cells = (ROOT / "netlist" / "diff_sense_amp.spice").read_text() + compare.WRAPPER
+    cells = (ROOT / "netlist" / "diff_sense_amp.spice").read_text() + compare.WRAPPER + mc.read_mux(schematic=True)
     deck = spice.deck(ROOT / "benches" / "sense.sp", cells, "tt", params={"static_amp": 1})
     found = spice.run(deck, tmp_path)
     for value in found["static_na"]:

@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from gulrow import coupling, spice
+from gulrow import coupling, mc, spice
 
 from conftest import CASES, ROOT
 
@@ -208,7 +208,8 @@ def test_nodes_of_the_read_path():
 
 
 def test_swings_of_the_schematic_cell(tmp_path):
-    swings, window = coupling.swings((ROOT / "netlist" / "sense_amp.spice").read_text(), tmp_path)
+    cells = (ROOT / "netlist" / "sense_amp.spice").read_text()
+    swings, window = coupling.swings(cells, tmp_path, mc.read_mux(schematic=True))
     assert window == pytest.approx((450.0, 550.0))
     assert swings["SAE"] > 1.0 and swings["SAE_N"] < -1.0 and swings["TAIL_N"] < -0.5
     assert swings["VDD"] == 0.0 and swings["VSS"] == 0.0

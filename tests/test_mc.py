@@ -119,7 +119,7 @@ def test_nominal_load_on_either_bitline_turns_the_sign(tmp_path):
 def test_failed_nominal_search_fails(tmp_path):
     folder = tmp_path / "benches"
     folder.mkdir()
-    for name in ("offset.sp", "readpath.inc", "search.ctl"):
+    for name in ("offset.sp", "readpath.inc", "standin_mux.inc", "search.ctl"):
         (folder / name).write_text((mc.ROOT / "benches" / name).read_text())
     path = folder / "readpath.inc"
     path.write_text(path.read_text().replace("vsae_in  sae_in  0 pwl(", "vsae_in  sae_in  0 {vdd}\n* held low, not pwl(", 1))

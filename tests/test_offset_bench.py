@@ -22,10 +22,10 @@ def schematic():
 
 
 def bench_copy(tmp_path, edit=None):
-    """The three offset files in a folder of their own, with one file edited."""
+    """The four offset files in a folder of their own, with one file edited."""
     folder = tmp_path / "benches"
     folder.mkdir()
-    for name in ("offset.sp", "readpath.inc", "search.ctl"):
+    for name in ("offset.sp", "readpath.inc", "standin_mux.inc", "search.ctl"):
         shutil.copy(BENCHES / name, folder / name)
     if edit:
         name, old, new = edit

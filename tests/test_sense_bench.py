@@ -4,7 +4,7 @@
 
 import pytest
 
-from gulrow import spice
+from gulrow import mc, spice
 
 from conftest import CASES, ROOT
 
@@ -21,7 +21,7 @@ def hand(pins):
 
 
 def figures(tmp_path, cells, corner="tt"):
-    return spice.run(spice.deck(BENCH, cells, corner), tmp_path)
+    return spice.run(spice.deck(BENCH, cells + mc.read_mux(schematic=True), corner), tmp_path)
 
 
 @pytest.mark.parametrize("case, pins", [("standin_pre.spice", 1), ("standin_pre_sae.spice", 2), ("standin_sae_saen.spice", 2)])

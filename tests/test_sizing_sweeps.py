@@ -4,7 +4,7 @@
 
 import pytest
 
-from gulrow import spice
+from gulrow import mc, spice
 from gulrow.sizing import common, devices, stage
 from gulrow.sizing.devices import FAILED, Sweep
 from gulrow.tech.mos import SizeError
@@ -188,7 +188,8 @@ def test_budget_missing_term_fails():
 
 def test_load_energy_at_ff_against_hand(tmp_path):
     assert common.corners()["ff"][1] == 1.32
-    job = ("ff", common.BENCHES / "sense.sp", common.schematic(), "ff", devices.limits()["at"], tmp_path / "ff", ())
+    job = ("ff", common.BENCHES / "sense.sp", common.schematic() + mc.read_mux(schematic=True), "ff", devices.limits()["at"],
+           tmp_path / "ff", ())
     _, figures = common.simulate(job)
     assert len(figures["load_fj"]) == 2
     for value in figures["load_fj"]:

@@ -11,7 +11,7 @@ import sys
 import time
 import tomllib
 
-from .. import spice
+from .. import mc, spice
 from ..blocks import sense_amp
 from ..tech import rules
 from ..tech.mos import check_size
@@ -320,12 +320,14 @@ def simulate_points(part, sweeps, out, workers=None):
             if key(entry, value) != TOML:
                 cells[key(entry, value)] = common.schematic({device: {entry.key: value} for device in entry.devices}, base)
 
+    # the sense bench's read path holds the column mux
+    read_mux = mc.read_mux(schematic=True)
     jobs = []
     for point, text in cells.items():
         name = TOML if point == TOML else f"{point[0]}_{point[1]:.3f}"
         for bench, corner in RUNS:
             overrides = bounds["at"] if bench == "sense" else {"cload": bounds["at"].get("cload", "20f")}
-            jobs.append(((point, bench, corner), common.BENCHES / f"{bench}.sp", text, corner, overrides,
+            jobs.append(((point, bench, corner), common.BENCHES / f"{bench}.sp", f"{text}\n{read_mux}", corner, overrides,
                          folder / "runs" / name / f"{bench}_{corner}", ()))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers or os.cpu_count()) as pool:
         outcomes = dict(pool.map(attempt, jobs))

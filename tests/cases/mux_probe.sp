@@ -8,6 +8,7 @@ Read-mux probe of sense_amp
 
 .param vdd=1.2 cload=20f
 .include ../../benches/readpath.inc
+.include ../../benches/standin_mux.inc
 x1 readpath
 
 .control

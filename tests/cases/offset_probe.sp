@@ -9,6 +9,7 @@ Offset probe of sense_amp
 
 .param vdd=1.2 cload=20f split=0
 .include ../../benches/readpath.inc
+.include ../../benches/standin_mux.inc
 vk_read k_read 0 {t_sae+e_sae+1.2n}
 x1 readpath bl_drop={max(-split, 0)} blb_drop={max(split, 0)}
 
