@@ -170,8 +170,14 @@ The findings are listed below with the test or run that shows each one fixed.
      - closed by layout attempts 1 to 3 and attempt 6 of
        doc/sense_amp_attempts.rst, sections 8 and 9: 10.51 fF of wiring
        and 79.69 fJ at ff (10.70 fF and 79.85 fJ on the balanced routes of
-       layout 7, section 10); the 6 fF wiring budget is not reached, because
-       poly and Metal1 inside the devices' own surroundings hold 7.6 fF
+       layout 7, section 10, with the stand-in read mux); the 6 fF wiring
+       budget is not reached, because poly and Metal1 inside the devices'
+       own surroundings hold 7.6 fF
+   * - Column mux
+     - On the shipped column mux the energy per sense at ff is 81.80 fJ.
+     - The sense bench runs on the extracted column_mux in CI.
+     - open; best of three attempts 80.71 fJ, not drawn
+       (doc/sense_amp_attempts.rst, section 11)
 
 2. Second reading of the plan
 =============================

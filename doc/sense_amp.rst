@@ -160,11 +160,13 @@ primitive's accepted size range in its section 7.
 The table below gives every row of the specification with its limit, the
 worst figure over the five corners and its margin. The figures come from a
 whole run of ``signoff run signoff/sense_amp.toml`` on the sources of commit
-6125608, in a clone of the project, on the extracted cell of the sizes of
+aa31fed, in a clone of the project, on the extracted cell of the sizes of
 section 4 and the routes of layout 7 (doc/sense_amp_attempts.rst,
-section 10). The run ended with SIGNOFF PASS; its planted faults were
-caught as configured. The run on commit 2c8d706, before the routes
-changed, gave 36.65 mV, 285.8 ps and 79.69 fJ on the first three rows.
+section 10). The sense bench reads the cell through the extracted
+column_mux with its second column idle, and the offset and supply-step
+benches through two stand-in PMOS without mismatch. The run ended with
+SIGNOFF OPEN, because the energy row is missed at ff, and its planted faults
+were caught as configured.
 
 .. list-table::
    :header-rows: 1
@@ -182,14 +184,14 @@ changed, gave 36.65 mV, 285.8 ps and 79.69 fJ on the first three rows.
      - met
    * - delay
      - 300 ps
-     - 286.7 ps (ss)
-     - 13.3 ps
+     - 298.6 ps (ss)
+     - 1.4 ps
      - met
    * - energy
      - 80 fJ
-     - 79.85 fJ (ff)
-     - 0.15 fJ
-     - met
+     - 81.80 fJ (ff)
+     - -1.80 fJ
+     - missed
    * - static current at 27 C
      - 50 nA
      - 3.14 nA (ff)
@@ -211,9 +213,10 @@ changed, gave 36.65 mV, 285.8 ps and 79.69 fJ on the first three rows.
      - 0.005 um
      - met
 
-DRC, LVS and extraction pass. The table below gives the worse of the two
-data values at each corner from the same run, and both supply-step shifts
-(rising and falling step).
+DRC, LVS and extraction pass for the cell and for the column mux of the
+sense bench. The table below gives the worse of the two data values at each
+corner from the same run, and both supply-step shifts (rising and falling
+step).
 
 .. list-table::
    :header-rows: 1
@@ -225,30 +228,35 @@ data values at each corner from the same run, and both supply-step shifts
      - Static at 27 C (nA)
      - Supply-step shifts (mV)
    * - tt
-     - 173.0
-     - 65.1
+     - 179.6
+     - 66.7
      - 0.41
      - -0.20, +0.00
    * - ss
-     - 286.7
-     - 52.5
-     - 0.04
+     - 298.6
+     - 53.8
+     - 0.06
      - -0.20, +0.00
    * - ff
-     - 112.3
-     - 79.8
+     - 116.5
+     - 81.8
      - 3.14
      - -0.20, +0.00
    * - sf
-     - 172.0
-     - 64.9
+     - 178.8
+     - 66.6
      - 0.44
      - +0.00, +0.00
    * - fs
-     - 175.2
-     - 65.2
+     - 181.5
+     - 66.8
      - 0.73
      - -0.20, +0.00
+
+The energy row is missed at ff by 1.80 fJ. Each sense node carries the two
+read PMOS drains of the column mux and its wiring, and the trio restores the
+node that fell in every sense. Three attempts on the read mux and the cell
+reached 80.71 fJ at best (doc/sense_amp_attempts.rst, section 11).
 
 The planted faults that act on the figures are described in
 doc/sense_amp_offset.rst, section 6. ``make mc RUNS=1000 SEED=0`` on the
@@ -274,10 +282,12 @@ amplifier near its crossing never reaches full swing. It has no layout, so
 its figures come from its schematic and the latch's from its extracted
 netlist.
 
-The table below was printed by ``make compare`` on the sizes of section 4,
-on the same bitline model and 20 fF load. It gives the worse of the two
-data values at each corner, and the offset as abs(mean) + 3 sigma over the
-40 seeds of ``make mc SEED=0`` at tt.
+The table below was printed by ``make compare`` on the sources of commit
+aa31fed, on the sizes of section 4, with both amplifiers on the same read
+paths (the extracted column mux on the sense bench, the two stand-in PMOS
+on the offset bench) and 20 fF load. It gives
+the worse of the two data values at each corner, and the offset as
+abs(mean) + 3 sigma over the 40 seeds of ``make mc SEED=0`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -291,42 +301,42 @@ data values at each corner, and the offset as abs(mean) + 3 sigma over the
      - Static latch (nA)
      - Static diff (nA)
    * - tt
-     - 172.6
-     - 368.1
-     - 64.9
+     - 179.6
+     - 368.0
+     - 66.7
      - 262.1
      - 0.4
      - 59050
    * - ss
-     - 285.8
-     - 601.8
-     - 52.4
+     - 298.6
+     - 601.7
+     - 53.8
      - 127.7
-     - 2.8
+     - 2.9
      - 28749
    * - ff
-     - 112.0
+     - 116.5
      - 257.3
-     - 79.7
+     - 81.8
      - 508.4
      - 0.6
      - 109883
    * - sf
-     - 171.5
+     - 178.8
      - 352.9
-     - 64.8
+     - 66.6
      - 240.4
      - 0.4
      - 53414
    * - fs
-     - 174.7
-     - 405.1
-     - 65.0
+     - 181.5
+     - 405.0
+     - 66.8
      - 283.5
      - 0.7
      - 64725
 
-The offset at tt is 36.6 mV for the latch and 65.5 mV for the
+The offset at tt is 35.1 mV for the latch and 65.5 mV for the
 differential amplifier. The latch is about twice as fast and takes between
 a half and a sixth of the energy, because the differential amplifier draws its tail
 current (about 59 uA at tt) for as long as SAE is high, while the latch
@@ -348,9 +358,9 @@ section 7).
 9. Open items
 =============
 
-Every row of the specification is met, and so is the design target of
-36 mV offset over 1000 samples (section 6). The item below is not a row and
-stays in signoff/pending with its reason.
+Every row of the specification is met except energy, and so is the design
+target of 36 mV offset over 1000 samples (section 6). The items below stay
+in signoff/pending with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -358,6 +368,11 @@ stays in signoff/pending with its reason.
 
    * - Item
      - Reason
+   * - energy, at most 80 fJ
+     - Missed at ff on the shipped column mux with 81.80 fJ, and at the ff
+       crossing with wcs passives. The best of three attempts gave
+       80.71 fJ and is not drawn (pending rows sense_amp:spec:energy and
+       gulrow:r1:crossings, doc/sense_amp_attempts.rst, section 11).
    * - wiring budget of 6 fF
      - Not a row. The extraction holds 10.70 fF of wiring, and 4.4 fF of
        it sits in poly and 7.6 fF in poly and Metal1 inside the devices' own

@@ -741,3 +741,170 @@ square root of W L, so 1.65 um against 1.5 um would lower the sigma by
 layout 7 in a copy of the project, ``signoff sim signoff/sense_amp.toml
 sense`` gave 81.37 fJ at ff (1.46 fJ more) and 289.8 ps at ss, so the
 energy row leaves no room for it.
+
+11. Attempts on the shipped column mux
+======================================
+
+The sense bench reads the cell through the extracted column_mux with its
+second column idle, as the column pair places it (doc/column.rst,
+section 1). On it, ``signoff sim signoff/sense_amp.toml sense`` at commit
+aa31fed gives 81.80 fJ at ff and 298.55 ps at ss, against 79.85 fJ and
+286.7 ps on the two 1 um stand-in PMOS that the bench carried before. Each
+sense node now holds two read PMOS drains, one of them the idle column's,
+and the mux's own wiring (0.87 fF on SBL and 0.91 fF on SBLB in the
+extraction of that commit), and the trio restores the node that fell in
+every sense. Three attempts were made on that load. Each point was built in
+a copy of the project at commit aa31fed with the sizes changed in
+gulrow/blocks/column_mux.toml or gulrow/blocks/sense_amp.toml and run with
+``signoff sim signoff/sense_amp.toml sense --corner ss`` and ``--corner
+ff``. The figures are the worse of the two data values, and bitline_fj at ss
+is given because it must stay under 1 fJ (Gulrow Architecture, section 3.4).
+
+The first attempt narrows the four read PMOS of the mux, drawn alike, to
+lower the capacitance that they put on the sense nodes. The table below
+gives the widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Read PMOS width
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - bitline_fj at ss
+     - Note
+   * - 1.0 um (drawn)
+     - 298.55
+     - 81.80
+     - 0.79
+     -
+   * - 0.8 um
+     - 298.33
+     - 81.31
+     - 0.54
+     -
+   * - 0.7 um
+     - 299.10
+     - 81.14
+     - 0.42
+     - least energy with the delay met
+   * - 0.6 um
+     - 300.03
+     - 80.88
+     - 0.29
+     - delay missed
+   * - 0.5 um
+     - 302.48
+     - 80.76
+     - 0.17
+     - delay missed
+
+A narrower mux leaves less capacitance on the node, but the node follows
+its bitline through a higher resistance, so it holds less of the split when
+SEL_N rises, and below 0.8 um the delay grows. The energy falls by less
+than the width alone would give, because most of the mux's wiring on the
+node does not scale with it (0.80 fF on SBL at 0.7 um against 0.87 fF at
+1.0 um).
+
+The second attempt keeps the 0.7 um mux and lowers the cell's own energy on
+the sense nodes. The table below gives the changes of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change on the 0.7 um mux
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - bitline_fj at ss
+     - Note
+   * - MPP1 and MPP2 0.22 um
+     - 299.02
+     - 80.95
+     - 0.70
+     -
+   * - MPP1 and MPP2 0.20 um
+     - 298.96
+     - 80.82
+     - 0.91
+     -
+   * - MPP1 and MPP2 0.18 um
+     - 298.90
+     - 80.70
+     - 1.10
+     - bitline_fj over 1 fJ
+   * - MPQ and MPQN 1.10 um, MNT 0.72 um
+     - 299.30
+     - 81.09
+     - 0.43
+     -
+   * - MP1 and MP2 0.40 um
+     - not run
+     - not run
+     - not run
+     - refused by the generator (0.45 to 1.115 um)
+
+The narrower mux leaves the precharge pair room that it did not have on
+the drawn mux, because the bitline sources deliver less through it
+(bitline_fj at ss 0.42 fJ against 0.79 fJ). The pair gives about 0.06 fJ
+for each 0.01 um until bitline_fj passes 1 fJ between 0.20 and 0.18 um.
+
+The third attempt buys back with the output PMOS the delay that a narrower
+mux costs, so that the mux can go below 0.7 um with the precharge pair at
+0.20 um. The table below gives the points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Read PMOS, MPP1 and MPP2, MPQ and MPQN
+     - Delay at ss (ps)
+     - Energy at ff (fJ)
+     - bitline_fj at ss
+     - Note
+   * - 0.6 um, 0.20 um, 1.08 um
+     - 297.17
+     - 80.71
+     - 0.76
+     - best figure
+   * - 0.6 um, 0.20 um, 1.10 um
+     - 295.45
+     - 80.79
+     - 0.77
+     -
+   * - 0.65 um, 0.20 um, 1.05 um
+     - 299.56
+     - 80.74
+     - 0.84
+     -
+
+The best point meets every other row of the sense bench at the five
+corners: at tt, sf and fs (``--corner tt``, ``sf`` and ``fs``) it gives
+176.7, 175.7 and 178.8 ps and 65.8, 65.7 and 66.0 fJ, the static current at
+27 C is at most 3.10 nA (ff), and bitline_fj is at most 0.76 fJ (ss). After
+``make netlist`` in its copy, ``signoff run signoff/sense_amp.toml --only
+drc,lvs,pex`` passes DRC and LVS of both cells, with the area of the sense
+amplifier unchanged at 39.984 um2. Its offset and supply-step rows were not
+run.
+
+The bound of the mux's share was taken on the decks that ``signoff sim``
+wrote, with capacitors or devices taken out of the extracted netlists by a
+work script outside the project. On the drawn cells, taking out every
+wiring capacitor of the mux on SBL and SBLB gives 80.15 fJ at ff and
+290.2 ps at ss, and taking out the idle column's MPR1 and MPRB1 gives
+81.03 fJ. On the best point, taking out every capacitor between a sense
+node and SEL_N0 or SEL_N1 and between SBL and SBLB (0.44 fF on each node)
+gives 79.88 fJ. The row could therefore be met only by a mux whose sense
+nodes hardly couple to the select lines or to each other, while SBL and
+SBLB must cross both select lines on their way to the sense amplifier's
+pins, 0.82 um apart at the cell's bottom edge. The energy row stays unmet
+after the three attempts, with 81.80 fJ for the drawn cells and 80.71 fJ as
+the best figure, and stands in signoff/pending as sense_amp:spec:energy.
+
+The best point is not drawn. It still misses the row by 0.71 fJ, and it
+changes both signed-off cells: the read mux of the column pair, whose
+phases are sized on the extracted column of the drawn sizes (doc/column.rst,
+section 2), and the trio and output stage of the sense amplifier, whose
+offset Monte Carlo, coupling balance and range ends (sections 9 and 10,
+``make sizes``) would all have to be run again, for 1.09 fJ of a 1.80 fJ
+miss. The cells therefore stay as they are signed off.

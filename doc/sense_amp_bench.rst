@@ -9,7 +9,10 @@ benches/sense.sp runs one read cycle of the cell for each data value in one
 transient. Each data value has a copy of the whole bench, so that the two
 cycles share nothing but the schedule. The bitline model, drivers and
 schedule follow Gulrow Architecture, section 3.4, and the read mux keeps the
-order of section 3.1.
+order of section 3.1. The read mux is the column mux that the cell serves
+in the column pair, in place of the two 1 um PMOS that section 3.4 names as
+a stand-in. The offset and supply-step benches keep that stand-in
+(benches/standin_mux.inc), because their figure is the cell's own offset.
 
 The bench elements are listed below. None of them belongs to the cell.
 
@@ -24,9 +27,11 @@ The bench elements are listed below. None of them belongs to the cell.
        BLB for data 1 and on BL for data 0, from 0.1 ns to 0.3 ns, and both
        lines return to VDD at 3.7 ns, while the mux is still off.
    * - Read mux
-     - Two sg13_lv_pmos, 1.0 um by 0.13 um, with mm_ok=0, gated by SEL_N.
-       SEL_N rises at 0.35 ns (50 ps edge) and falls 0.45 ns after PRE_N.
-       The mux feeds the cell through 0 V sources.
+     - The extracted column_mux (benches/column_read_mux.inc). Column 0
+       takes the bitlines and SEL_N. Column 1 is idle, with BL1, BLB1 and
+       SEL_N1 at VDD, WSEL0 and WSEL1 low and WD and WDB at VDD. SEL_N rises
+       at 0.35 ns (50 ps edge) and falls 0.45 ns after PRE_N. SBL and SBLB
+       feed the cell through 0 V sources.
    * - Control drivers
      - One inverter for each of PRE_N, SAE and SAE_N (NMOS 1 um, PMOS 2 um)
        on a supply of their own, each feeding its pin through a 0 V source.
@@ -74,10 +79,10 @@ ones of Gulrow Architecture, section 3.4, with the windows below.
 
 The figures below come from a whole run of ``signoff run
 signoff/sense_amp.toml`` on the extracted cell (Magic, capacitance only) of
-the sources of commit 6125608, with the sizes of
+the sources of commit aa31fed, with the sizes of
 doc/sense_amp_attempts.rst, section 9, on the routes of layout 7 (section
-10 there). The table gives the worst of the two data values at each corner,
-and static current at 27 C.
+10 there), read through the extracted column_mux. The table gives the worst
+of the two data values at each corner, and static current at 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -88,34 +93,33 @@ and static current at 27 C.
      - energy_fj (limit 80)
      - static_na at 27 C (limit 50)
    * - tt
-     - 173.0
-     - 65.1
+     - 179.6
+     - 66.7
      - 0.41
    * - ss
-     - 286.7
-     - 52.5
-     - 0.04
+     - 298.6
+     - 53.8
+     - 0.06
    * - ff
-     - 112.3
-     - 79.8
+     - 116.5
+     - 81.8
      - 3.14
    * - sf
-     - 172.0
-     - 64.9
+     - 178.8
+     - 66.6
      - 0.44
    * - fs
-     - 175.2
-     - 65.2
+     - 181.5
+     - 66.8
      - 0.73
 
-Delay, energy and static current are met at every corner. The two data
-values differ by at most 0.4 ps in delay and 0.02 fJ in energy, against 1 to
-3 ps and 0.2 fJ on the routes of layout 3 (commit 2c8d706), because BL and
-BLB now couple alike to the nets that swing (doc/sense_amp_layout.rst,
-section 5).
+Delay and static current are met at every corner. Energy is missed at ff
+(81.80 fJ), and met at the other four corners. The two data values differ
+by at most 1.6 ps in delay and 0.13 fJ in energy.
 
 The runs of section 3 for DR-1, DR-2, DR-3, DR-10 and DR-15 were repeated on
-commit 2c8d706, before the routes changed, and not on layout 7; DR-14 comes
+commit 2c8d706, before the routes changed and while the bench carried the
+stand-in read mux, and not on layout 7 or on the column mux; DR-14 comes
 from the whole run on commit 2c8d706.
 
 3. Runs for the review findings

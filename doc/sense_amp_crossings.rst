@@ -9,10 +9,11 @@ The operating range of Gulrow Architecture, section 1.1 allows four corner
 crossings beyond the five signed-off corners. The sense bench was run once on
 each, outside CI, on the extracted cell with the sizes of
 doc/sense_amp_attempts.rst, attempt 6, and the routes of layout 7 (section
-10 there), at commit 6125608, by ``make crossings PARTS=sense``
-(gulrow/crossings.py), which extracts the
-built layout with ``signoff extract`` and runs benches/sense.sp with the
-kit's corner sections for each crossing.
+10 there), read through the extracted column_mux with its second column
+idle, at commit aa31fed, by ``make crossings PARTS=sense``
+(gulrow/crossings.py), which extracts the built layouts with ``signoff
+extract`` and runs benches/sense.sp with the kit's corner sections for each
+crossing.
 
 The table below lists the crossings and the worst of the two data values of
 each figure.
@@ -28,46 +29,47 @@ each figure.
      - glitch_v
      - bitline_fj
    * - ss, 1.08 V, -40 C, wcs
-     - 277.7
-     - 51.0
-     - 0.01
+     - 288.1
+     - 52.3
+     - 0.02
      - 0.0017
-     - 0.39
+     - 0.36
    * - ff, 1.08 V, 125 C, bcs
-     - 174.2
-     - 55.0
-     - 75.4
-     - 0.0186
-     - 0.00
+     - 181.4
+     - 56.4
+     - 75.3
+     - 0.0171
+     - -0.11
    * - ff, 1.32 V, -40 C, wcs
-     - 112.3
-     - 79.8
+     - 116.5
+     - 81.8 (missed)
      - 0.58
-     - 0.0077
-     - -0.60
+     - 0.0063
+     - -0.76
    * - ss, 1.08 V, 125 C, bcs
-     - 286.7
-     - 52.5
-     - 2.85
-     - 0.0025
-     - 0.72
+     - 298.6
+     - 53.8
+     - 2.92
+     - 0.0024
+     - 0.79
 
 2. Results against the rows
 ===========================
 
-Delay and energy are met at every crossing, with the least delay margin at
-ss and 125 C (the signed-off ss corner) and the least energy margin at ff
-with wcs passives (79.85 fJ, the figure of the signed-off ff corner). ss at
--40 C is 9.0 ps faster than ss at 125 C, so the cold crossing is not the
-slow one. The static current row holds at 27 C, which no crossing is, so its
+Delay is met at the four crossings, with the least margin at ss and 125 C
+(the signed-off ss corner). ss at -40 C is 10.5 ps faster than ss at 125 C,
+so the cold crossing is not the slow one. Energy is missed at ff with wcs
+passives (81.80 fJ), as at the signed-off ff corner, and met at the other
+three. The static current row holds at 27 C, which no crossing is, so its
 figure is given for information and not judged. At ff, 125 C and 1.08 V the
 cell draws 75 nA after resolution, which is leakage at the hot corner.
 
-The passives corner changes no figure of this cell. The cell holds no kit
+The passives corner changes no figure of this cell. The cells hold no kit
 resistor or capacitor, and the extraction gives plain wiring capacitance,
 so ff with wcs gives the figures of ff with bcs, and ss with bcs those of ss
 with wcs.
 
-Only the sense bench was run at the crossings, not the offset and
-supply-step benches. No row is missed at a crossing, so gulrow:r1:crossings
-is no longer in signoff/pending.
+Only the sense bench
+was run at the crossings, not the offset and supply-step benches. The miss
+at ff with wcs passives stands in signoff/pending as gulrow:r1:crossings,
+beside sense_amp:spec:energy.

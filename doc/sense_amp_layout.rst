@@ -137,7 +137,8 @@ that a net couples into a node is its coupling times its swing. It fails
 when a coupling difference reaches 0.02 fF or the summed charge difference
 reaches 0.02 fC, and it cannot pass on a missing or unreadable netlist or a
 missing swing. Its output on the routes of layout 7
-(doc/sense_amp_attempts.rst, section 10) at commit 6125608 is given below.
+(doc/sense_amp_attempts.rst, section 10) at commit aa31fed, with the sense
+bench on the column mux, is given below.
 The mirror column names the net whose coupling to BLB is compared with the
 row's coupling to BL.
 
@@ -158,25 +159,25 @@ row's coupling to BL.
    limit                            under 0.02
 
    net     swing V    BL fC   BLB fC  BLB - BL fC
-   TAIL_N  -0.9294  -0.3963  -0.3899      +0.0064
-   TAIL_P  -0.0695  -0.0137  -0.0127      +0.0009
-   SAE     +1.1924  +0.0485  +0.0474      -0.0011
-   SAE_N   -1.2030  -0.2383  -0.2293      +0.0090
-   PRE_N   -0.0043  -0.0003  -0.0003      +0.0000
-   Q       -0.0126  +0.0000  -0.0026      -0.0025
-   Q_N     -0.0101  -0.0021  +0.0000      +0.0021
+   TAIL_N  -0.9060  -0.3863  -0.3800      +0.0062
+   TAIL_P  -0.0549  -0.0108  -0.0100      +0.0007
+   SAE     +1.1929  +0.0485  +0.0474      -0.0011
+   SAE_N   -1.2027  -0.2383  -0.2292      +0.0090
+   PRE_N   -0.0039  -0.0003  -0.0003      +0.0000
+   Q       -0.0113  +0.0000  -0.0023      -0.0023
+   Q_N     -0.0089  -0.0018  +0.0000      +0.0018
    VDD     +0.0000  +0.0000  +0.0000      +0.0000
    VSS     +0.0000  +0.0000  +0.0000      +0.0000
-   sum                                    +0.0148
+   sum                                    +0.0144
    limit                               under 0.02
 
    largest coupling difference = -0.0133 fF at TAIL_P
-   summed charge difference = +0.0148 fC
+   summed charge difference = +0.0144 fC
    coupling limit 0.02 fF met, charge limit 0.02 fC met
 
 The largest difference is 0.0133 fF (TAIL_P) and the summed charge
-difference is +0.0148 fC, so both limits are met. By hand, the TAIL_N row
-gives 0.4263 fF x -0.9294 V = -0.3962 fC into BL, against -0.3963 fC
+difference is +0.0144 fC, so both limits are met. By hand, the TAIL_N row
+gives 0.4263 fF x -0.9060 V = -0.3862 fC into BL, against -0.3863 fC
 printed from the unrounded values. On the same extraction the offset bench
 at tt without mismatch (``make mc NOMINAL=1``) gives +0.453 mV; the plate was set for a nominal
 offset near +0.6 mV (doc/sense_amp_attempts.rst, section 10).

@@ -8,8 +8,9 @@ Sense Amplifier Offset and Supply-Step Benches
 benches/offset.sp finds the input offset of one mismatch sample by bisection
 inside one ngspice run, so that every trial sees the same drawn devices. The
 read path is the one of the sense bench (benches/readpath.inc), with the split
-BL - BLB applied as a drop of the lower bitline. benches/search.ctl holds the
-search, which the supply-step bench shares.
+BL - BLB applied as a drop of the lower bitline, but its read mux is the two
+stand-in PMOS of benches/standin_mux.inc, not the column mux.
+benches/search.ctl holds the search, which the supply-step bench shares.
 
 The search runs as follows.
 
@@ -109,24 +110,23 @@ summary (gulrow/mc.py). The figures of the routes of layout 3 (commit
      - 11.645
      - 42.891
 
-The row is met against its limit of 50 mV, and neither 1000-sample run
-holds a failed search. On layout 7 the design target of Gulrow
-Architecture, section 3.2 is met: 35.08 mV against 36 mV, with a mean of
--0.17 mV against at most 3 mV, so DR-9 is closed and gulrow:r1:mc_target is
-no longer in signoff/pending. On layout 3 the figure missed the target by
-0.20 mV. The mean comes from the unequal coupling of BL and BLB to the nets
-that swing when the latch fires (doc/sense_amp_layout.rst, section 5),
-because the schematic alone has a nominal offset under 0.5 mV
-(tests/test_offset_bench.py::test_nominal_offset_is_small). On layout 3
-the offset bench at tt without mismatch (``make mc NOMINAL=1``) gave
-+1.820 mV on the extraction, and
-the 1000-run mean lay 0.60 mV below it. Layout 7 balances the couplings and
-sets the nominal offset to +0.453 mV, and its 1000-run mean lies 0.62 mV
-below that, as expected with the same seeds. The sigma is the same within
-0.03 mV. The 40-sample means (+2.84 and +4.24 mV) are draws of 40 from the
-same spread, whose mean has a standard error of about 1.8 mV. ``make
-coupling`` holds the balance in CI, since the 1000-run Monte Carlo is too
-long for it.
+The row is met against its limit of 50 mV, and neither 1000-sample run holds
+a failed search. On layout 7 the design target of Gulrow Architecture, section
+3.2 is met: 35.08 mV against 36 mV, with a mean of -0.17 mV against at most
+3 mV, so DR-9 is closed and gulrow:r1:mc_target is no longer in
+signoff/pending. On layout 3 the figure missed the target by 0.20 mV. The
+mean comes from the unequal coupling of BL and BLB to the nets that swing
+when the latch fires (doc/sense_amp_layout.rst, section 5), because the
+schematic alone has a nominal offset under 0.5 mV
+(tests/test_offset_bench.py::test_nominal_offset_is_small). On layout 3 the
+offset bench at tt without mismatch (``make mc NOMINAL=1``) gave +1.820 mV
+on the extraction, and the 1000-run mean lay 0.60 mV below it. Layout 7
+balances the couplings and sets the nominal offset to +0.453 mV, and its
+1000-run mean lies 0.62 mV below that, as expected with the same seeds. The
+sigma is the same within 0.03 mV. The 40-sample means (+2.84 and +4.24 mV)
+are draws of 40 from the same spread, whose mean has a standard error of
+about 1.8 mV. ``make coupling`` holds the balance in CI, since the 1000-run
+Monte Carlo is too long for it.
 
 ``make mc`` also prints the spread of the threshold shift of MN1 against MN2
 (delvto of the kit's inner device), drawn in the same samples. It is

@@ -48,10 +48,13 @@ kept in doc/sizing/ as small views.
 
 Every figure in this report comes from one run of ``make sizing WORKERS=1``
 on commit 2c8d706, on the sizes of gulrow/blocks/sense_amp.toml, unless it
-names another command or run. The sweeps move one device (or one matched
-group) at a time from those sizes, which are marked "toml" in each plot.
-The metastable window is the split below which an offset-search trial has
-not resolved 1 ns after SAE (doc/sense_amp_offset.rst, section 4).
+names another command or run. On that commit the sense bench read the cell
+through the two stand-in PMOS of the read mux. ``make sizing`` now runs it
+through the schematic column mux, and that run has not been repeated. The
+sweeps move one device (or one matched group) at a time from those sizes,
+which are marked "toml" in each plot. The metastable window is the split
+below which an offset-search trial has not resolved 1 ns after SAE
+(doc/sense_amp_offset.rst, section 4).
 
 2. Latch inverter
 =================
@@ -600,10 +603,11 @@ driver.
 10.2 Read-mux share of the offset
 ---------------------------------
 
-The sense and offset benches model the read mux with two PMOS devices whose
-width is the parameter mux_w of benches/readpath.inc. Its default of 1 um
-leaves every deck as it was, and the sense bench at tt and ss and one offset
-sample gave the same figures before and after the parameter was added. For
+The offset bench models the read mux with two PMOS devices whose width is
+the parameter mux_w of benches/standin_mux.inc. Its default of 1 um leaves
+every deck as it was, and the sense bench at tt and ss and one offset sample
+gave the same figures before and after the parameter was added, when the
+sense bench still carried the same two devices. For
 each width the offset bench was run on the schematic sense amplifier at tt
 for seeds 1 to 10, once with mux_mm=0 and once with mux_mm=1. The mux's
 draws follow the cell's in instance order, so each seed keeps the cell's
