@@ -76,7 +76,7 @@ the nodes.
      - 0.35 ns, 50 ps edge
    * - SAE rises, SAE_N falls
      - together, within 20 ps
-     - 0.45 ns, 50 ps edges
+     - 0.45 ns, 50 ps edges at the driver inputs
    * - SAE falls, SAE_N rises
      - after the output has settled
      - 3.2 ns after SAE
@@ -90,6 +90,11 @@ the nodes.
 A write must keep both read muxes fully off from before the write driver
 turns on until the bitlines are back at VDD, because the trio would otherwise
 fight the driver through the mux.
+
+The delay figures of section 6 hold with SAE and SAE_N each driven at its
+pin by one inverter of NMOS 1 um and PMOS 2 um with no other load, as in
+the benches. A slower SAE edge, such as one small inverter driving a line
+that the pins of other cells share, fails the delay row at ss.
 
 4. Device sizes
 ===============
@@ -212,6 +217,10 @@ were caught as configured.
      - 6.72 um
      - 0.005 um
      - met
+
+The offset figure is that of the cell alone. It leaves out the mismatch of
+the read mux and the coupling of the half-selected cell of the other column
+on the shared word line, and both add to the offset on the column pair.
 
 DRC, LVS and extraction pass for the cell and for the column mux of the
 sense bench. The table below gives the worse of the two data values at each

@@ -5,9 +5,12 @@ Sense Amplifier at the Corner Crossings
 1. Crossings
 ============
 
-The operating range of Gulrow Architecture, section 1.1 allows four corner
-crossings beyond the five signed-off corners. The sense bench was run once on
-each, outside CI, on the extracted cell with the sizes of
+Gulrow Architecture, section 1.1 names four corner crossings to be run once
+beyond the five signed-off corners: ss at -40 C, ff at 125 C and 1.08 V, and
+the passives at wcs against ff and at bcs against ss. These are not the whole
+operating range, which allows every combination of 1.08 V to 1.32 V and
+-40 C to 125 C with each MOS corner. The sense bench was run once on each of
+the four, outside CI, on the extracted cell with the sizes of
 doc/sense_amp_attempts.rst, attempt 6, and the routes of layout 7 (section
 10 there), read through the extracted column_mux with its second column
 idle, at commit aa31fed, by ``make crossings PARTS=sense``
@@ -69,7 +72,10 @@ resistor or capacitor, and the extraction gives plain wiring capacitance,
 so ff with wcs gives the figures of ff with bcs, and ss with bcs those of ss
 with wcs.
 
-Only the sense bench
+The energy row is signed off at the five corners only. It fails at 1.32 V
+and 125 C at ff, sf and fs, and at ff, 1.32 V and 27 C, which are inside the
+operating range but are not among the four crossings, so ``make crossings``
+does not run them. Only the sense bench
 was run at the crossings, not the offset and supply-step benches. The miss
 at ff with wcs passives stands in signoff/pending as gulrow:r1:crossings,
 beside sense_amp:spec:energy.

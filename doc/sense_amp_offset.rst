@@ -111,7 +111,10 @@ summary (gulrow/mc.py). The figures of the routes of layout 3 (commit
      - 42.891
 
 The row is met against its limit of 50 mV, and neither 1000-sample run holds
-a failed search. On layout 7 the design target of Gulrow Architecture, section
+a failed search. These figures are those of the cell alone. They leave out
+the mismatch of the read mux and the coupling of the half-selected cell of
+the other column on the shared word line, and both add to the offset on the
+column pair. On layout 7 the design target of Gulrow Architecture, section
 3.2 is met: 35.08 mV against 36 mV, with a mean of -0.17 mV against at most
 3 mV, so DR-9 is closed and gulrow:r1:mc_target is no longer in
 signoff/pending. On layout 3 the figure missed the target by 0.20 mV. The
