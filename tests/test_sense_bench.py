@@ -43,6 +43,12 @@ def test_both_outputs_high_read_as_failed(tmp_path):
     assert found["delay_ps"] == [999, 999]
 
 
+def test_bench_without_the_column_mux_fails(tmp_path):
+    cells = (ROOT / "netlist" / "sense_amp.spice").read_text()
+    with pytest.raises(spice.SpiceError, match="unknown subckt.*column_mux"):
+        spice.run(spice.deck(BENCH, cells), tmp_path)
+
+
 def test_load_term_matches_hand(tmp_path):
     found = figures(tmp_path, (ROOT / "netlist" / "sense_amp.spice").read_text())
     for value in found["load_fj"]:
