@@ -356,13 +356,11 @@ is held to a square-law hand calculation in tests/test_compare.py.
 8. CI time
 ==========
 
-One run of ``.ci/run`` on a clean clone of main at 5b02b6f, with an empty
-HOME and restricted to two cores by ``taskset -c 0,1``, took 1523 s in all:
-tools 0 s, Debian packages 3 s, Python packages 27 s, tests 192 s, build
-1 s, ``signoff run signoff/sense_amp.toml`` 1266 s and ``signoff run
-signoff/bitcell.toml`` 34 s. Both sign-off runs ended with SIGNOFF PASS. CI
-must end within 60 minutes on two cores (doc/sense_amp_offset.rst,
-section 7).
+One run of ``.ci/run`` on a clean clone of main at 4dfbb26, with an empty
+HOME and restricted to two cores by ``taskset -c 0,1``, took 1582 s, of
+which ``signoff run signoff/sense_amp.toml`` took 1164 s. CI must end within
+60 minutes on two cores. The stages are given in doc/sense_amp_offset.rst,
+section 7.
 
 9. Open items
 =============

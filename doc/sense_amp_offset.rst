@@ -343,13 +343,14 @@ DR-6 and DR-12 above. All three were caught in the run of section 2.
 7. CI time
 ==========
 
-``.ci/run`` was run on a clean clone of main at 2cd9825, with an empty HOME,
+``.ci/run`` was run on a clean clone of main at 4dfbb26, with an empty HOME,
 a copy of shared/ beside it and CI=true, restricted to two cores by
 ``taskset -c 0,1``, while no other run of this work was active. It passed,
-the sense amplifier and bitcell sign-off runs ended with SIGNOFF PASS and
-the array8x8 run with SIGNOFF OPEN (every failure pending), and it took
-1202 s (20 minutes) in all. The table below gives the stages as it printed
-them. The same commit on all eight cores took 861 s.
+the bitcell sign-off run ended with SIGNOFF PASS and the sense amplifier and
+array8x8 runs with SIGNOFF OPEN (every failure pending, the sense
+amplifier's being the energy row), and it took 1582 s (26 minutes) in all.
+The table below gives the stages as it printed them. Commit 60546f5, which
+differs from it by one test, took 1096 s on all eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -362,25 +363,25 @@ them. The same commit on all eight cores took 861 s.
    * - Debian packages
      - 3
    * - Python packages
-     - 19
-   * - tests (659 passed, 4 listed misses)
-     - 207
+     - 27
+   * - tests (664 passed, 4 listed misses)
+     - 322
    * - build
-     - 1
+     - 2
    * - ``make coupling``
-     - 6
+     - 13
    * - ``signoff run signoff/sense_amp.toml``
-     - 927
+     - 1164
    * - ``signoff run signoff/bitcell.toml``
-     - 29
+     - 36
    * - ``signoff run signoff/array8x8.toml``
-     - 10
+     - 15
 
-Within the sense amplifier's run the spec group took 396 s and the faults
-529 s. The spec group holds about 750 transients (40 offset searches of 13
+Within the sense amplifier's run the spec group took 457 s and the faults
+706 s. The spec group holds about 750 transients (40 offset searches of 13
 to 15 trials, three supply-step searches at each of five corners, and five
-sense cycles), so a transient costs about one core second on the extracted
-cell with the 2.7 ns trials of section 1. The 60-minute limit on two cores
-holds with about 40 minutes to spare. The earlier run at 5b02b6f, before
-the array configuration and the coupling stage, took 1523 s with other runs
-sharing the machine.
+sense cycles), so a transient costs a little over one core second on the
+extracted cells with the 2.7 ns trials of section 1. The run at 2cd9825,
+before the sense bench read the cell through the column mux, took 1202 s on
+two cores, with 396 s for the spec group and 529 s for the faults. The
+60-minute limit on two cores holds with about 33 minutes to spare.

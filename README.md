@@ -39,7 +39,8 @@ the offset without mismatch, one search at tt. `make bitcell-mc RUNS=N
 SEED=S` runs N read-margin samples of the extracted bitcell at tt and prints
 the lowest margin, the mean and the sigma (doc/bitcell.rst, section 5).
 `make crossings` runs the sense bench and the bitcell benches on the
-extracted cells at the corner crossings of the operating range
+extracted cells at the corner crossings that Gulrow Architecture names
+(sections 1.1 and 7.2), which are not the whole operating range
 (doc/sense_amp_crossings.rst, doc/bitcell.rst, section 6); `PARTS=sense` or
 `PARTS=bitcell` runs one of them. `make compare` runs the latch and the
 current-mirror differential amplifier on the same bitline model at all five
