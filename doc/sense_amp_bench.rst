@@ -188,9 +188,13 @@ its command. The figures are for the extracted cell unless the command says
 
 The review expected that removing the latch PMOS of the winning node would
 make the other output rise. In this cell it does not. Without MP1 the node BL
-only droops once the gate of MN1 (BLB) has fallen, so Q_N glitches by 31 mV
-at ss, 134 mV at tt and 357 mV at ff, and the delay stays valid. The test
-tests/test_sense_bench.py::test_winning_node_without_pull_up_fails is kept as
+only droops once the gate of MN1 (BLB) has fallen, so Q_N glitches by
+27 mV at ss, 50 mV at tt and 177 mV at ff, and the delay stays valid. These
+figures come from the sense bench on the schematic cell without MP1 and the
+schematic column mux at the corners of the limits file, run through
+gulrow/spice.py by a work script at commit 81dca43. The test
+tests/test_sense_bench.py::test_winning_node_without_pull_up_fails, which
+runs the ss models at 1.2 V and 27 C (8.5 mV of glitch there), is kept as
 an expected failure with this reason. The path that prints 999 is held by
 test_both_outputs_high_read_as_failed, in which a stand-in cell drives both
 outputs high.

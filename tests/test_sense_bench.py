@@ -57,7 +57,7 @@ def test_load_term_matches_hand(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with MP1 removed BL only droops once MN1's gate falls, "
-                   "so Q_N glitches 31 mV at ss and the delay stays valid (doc/sense_amp_bench.rst, section 4)")
+                   "so Q_N glitches far below 0.5 VDD and the delay stays valid (doc/sense_amp_bench.rst, section 4)")
 def test_winning_node_without_pull_up_fails(tmp_path):
     cells = (ROOT / "netlist" / "sense_amp.spice").read_text()
     cells = "\n".join(line for line in cells.splitlines() if not line.startswith("XMP1 "))
