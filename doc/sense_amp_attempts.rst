@@ -749,7 +749,8 @@ The sense bench reads the cell through the extracted column_mux with its
 second column idle, as the column pair places it (doc/column.rst,
 section 1). On it, ``signoff sim signoff/sense_amp.toml sense`` at commit
 aa31fed gives 81.80 fJ at ff and 298.55 ps at ss, against 79.85 fJ and
-286.7 ps on the two 1 um stand-in PMOS that the bench carried before. Each
+286.7 ps on the two 1 um stand-in PMOS that the bench carried before (the
+spec run of layout 7 at commit 6125608, section 10). Each
 sense node now holds two read PMOS drains, one of them the idle column's,
 and the mux's own wiring (0.87 fF on SBL and 0.91 fF on SBLB in the
 extraction of that commit), and the trio restores the node that fell in

@@ -53,7 +53,7 @@ class CompareError(RuntimeError):
     pass
 
 
-def cells_of(name, read_mux=""):
+def cells_of(name, read_mux):
     """The netlist text that a bench of the named amplifier includes, with the read mux of its read path."""
     if name == "latch":
         return mc.extracted() + "\n" + read_mux
